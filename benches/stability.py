@@ -12,13 +12,13 @@ sys.path.insert(0, str(ROOT))
 
 from benches.measure import MeasureError, middlebrook, phase_margin, read_wrdata, worst  # noqa: E402
 
-# A loop is opened either at a block's port in the bench, between that block
-# and the rest (port), or at one gate inside a copy of a cell (gate). The
+# A loop is opened at a block's output port in the bench (output), at its
+# input port (input), or at one gate inside a copy of a cell (gate). The
 # probe goes between the net that drives the cut (the return) and what it
 # drove (the forward side).
 LOOPS = {
-    "bias_loop": ("port", "frontend", "xamp", "PG", 0.1),
-    "follower": ("gate", "frontend", "core", "XMF", 0.1),
+    "bias_loop": ("output", "frontend", "xamp", "PG", 0.1),
+    "follower": ("input", "frontend", "xcore", "FG", 0.1),
     "int1": ("gate", "int1", "int1", "XMI1", 10.0),
     "int2": ("gate", "int2", "int2", "XM2", 10.0),
 }
@@ -30,7 +30,7 @@ vdd vdd 0 {vdd}
 vbs bs 0 {vdd}
 vrst rst 0 {vdd}
 vvg vg 0 0.6
-xcore vdd 0 pg pc nb c1 c2 db iadc core
+xcore vdd 0 pg pc nb c1 c2 db iadc c2 core
 xamp vdd 0 pg c1 c2 bias_amp
 xstart vdd 0 pg startup
 xdac vdd 0 iadc bs vg dac
@@ -105,7 +105,7 @@ def opened(netlist, cell, device):
     return text, gate, inside
 
 
-def cut_at_port(body, netlist, instance, port):
+def cut_at_port(body, netlist, instance, port, output=True):
     """Move one port of one instance in the bench onto the net loop_return."""
     line = re.search(rf"(?m)^{instance} (.*) (\w+)$", body)
     if not line:
@@ -113,9 +113,12 @@ def cut_at_port(body, netlist, instance, port):
     nodes, cell = line[1].split(), line[2]
     ports = re.search(rf"(?im)^\.subckt\s+{cell}\s+(.*)$", netlist)[1].split()
     index = [name.upper() for name in ports].index(port.upper())
-    forward = nodes[index]
+    outside = nodes[index]
     nodes[index] = "loop_return"
-    return body.replace(line[0], f"{instance} {' '.join(nodes)} {cell}"), forward, "loop_return", ""
+    body = body.replace(line[0], f"{instance} {' '.join(nodes)} {cell}")
+    if output:
+        return body, outside, "loop_return", ""
+    return body, "loop_return", outside, ""
 
 
 def cut_at_gate(body, netlist, cell, device):
@@ -137,8 +140,10 @@ def cut_at_gate(body, netlist, cell, device):
 def deck(netlist, name):
     kind, context, where, what, start = LOOPS[name]
     body = CONTEXTS[context].replace(".include cells/", f".include {ROOT}/cells/")
-    cut = cut_at_port if kind == "port" else cut_at_gate
-    body, forward, driven, copy = cut(body, netlist, where, what)
+    if kind == "gate":
+        body, forward, driven, copy = cut_at_gate(body, netlist, where, what)
+    else:
+        body, forward, driven, copy = cut_at_port(body, netlist, where, what, output=kind == "output")
     lines = [f"* stability bench: {name} loop", f".include {setting('SIGNOFF_HEADER')}",
              f".include {setting('SIGNOFF_NETLIST')}", copy, body,
              "* probe: voltage, then current injection",

@@ -18,6 +18,7 @@ C {iopin.sym} -400 -600 0 1 {name=p6 lab=C1}
 C {iopin.sym} -400 -560 0 1 {name=p7 lab=C2}
 C {iopin.sym} -400 -520 0 1 {name=p8 lab=DB}
 C {opin.sym} -300 -480 0 0 {name=p9 lab=IADC}
+C {ipin.sym} -400 -440 0 0 {name=p10 lab=FG}
 
 T {cascoded sources} 0 -880 0 0 0.3 0.3 {}
 C {sg13g2_pr/sg13_hv_pmos.sym} 0 -800 0 0 {name=MP_C1
@@ -185,11 +186,13 @@ model=sg13_hv_nmos
 spiceprefix=X
 }
 C {lab_pin.sym} 1020 -530 0 1 {name=l45 lab=DB}
-C {lab_pin.sym} 980 -500 0 0 {name=l46 lab=C2}
+C {lab_pin.sym} 980 -500 0 0 {name=l46 lab=FG}
 C {lab_pin.sym} 1020 -470 0 1 {name=l47 lab=NB}
 C {lab_pin.sym} 1020 -500 0 1 {name=l48 lab=VSS}
 T {W/L 50 for a low VGS at 1 nA,
-which keeps C2 below 1.39 V at slow} 1040 -450 0 0 0.2 0.2 {}
+which keeps C2 below 1.39 V at slow.
+Gate on its own port FG, joined to C2
+above, so a bench can open this loop} 1040 -450 0 0 0.2 0.2 {}
 C {sg13g2_pr/cap_cmim.sym} 1250 -500 0 0 {name=C_FB
 model=cap_cmim
 w=18.2e-6

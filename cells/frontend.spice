@@ -2,8 +2,8 @@
 
 .subckt frontend VDD VSS BS VG PG PC NB
 
-* NPN core and IPTAT sources
-xcore VDD VSS PG PC NB C1 C2 DB IADC core
+* NPN core and IPTAT sources, the follower's gate FG on C2
+xcore VDD VSS PG PC NB C1 C2 DB IADC C2 core
 
 * collector-equalising loop
 xamp VDD VSS PG C1 C2 bias_amp
