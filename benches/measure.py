@@ -126,3 +126,32 @@ def phase_margin(frequency, gain):
     crossing = float(np.exp(np.log(frequency[k - 1]) + share * (np.log(frequency[k]) - np.log(frequency[k - 1]))))
     angle = phase[k - 1] + share * (phase[k] - phase[k - 1])
     return float(180 + angle), crossing
+
+
+def step_response(time, signal, start, band=0.01):
+    """Overshoot, ring and settling time of a step response, as shares of the step and seconds after start.
+
+    The step runs from the mean before start to the mean of the last tenth of the record. The ring is
+    the largest swing back past the final value after the first peak.
+    """
+    time = np.asarray(time, dtype=float)
+    signal = np.asarray(signal, dtype=float)
+    if time.size < 10 or time.shape != signal.shape or not (np.all(np.isfinite(time)) and np.all(np.isfinite(signal))):
+        raise MeasureError("a step response needs ten or more finite samples")
+    if np.any(np.diff(time) < 0):
+        raise MeasureError("time must not fall")
+    before, after = time < start, time > start
+    tail = after & (time >= time[-1] - 0.1 * (time[-1] - start))
+    if before.sum() < 1 or after.sum() < 10 or tail.sum() < 1:
+        raise MeasureError(f"the step at {start:.4g} s needs samples before it and ten after it")
+    initial = float(np.mean(signal[before][-max(1, before.sum() // 10):]))
+    final = float(np.mean(signal[tail]))
+    if abs(final - initial) <= 1e-9 * max(abs(initial), abs(final)):
+        raise MeasureError("the signal does not move after the step")
+    share = (signal[after] - initial) / (final - initial)
+    peak = int(np.argmax(share))
+    overshoot = max(0.0, float(share[peak]) - 1)
+    ring = max(0.0, 1 - float(np.min(share[peak:]))) if overshoot > 0 else 0.0
+    outside = np.nonzero(np.abs(share - 1) > band)[0]
+    settle = float(time[after][outside[-1]] - start) if outside.size else 0.0
+    return overshoot, ring, settle

@@ -10,14 +10,15 @@ from pathlib import Path
 ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 
-from benches.measure import MeasureError, middlebrook, phase_margin, read_wrdata, worst  # noqa: E402
+from benches.measure import MeasureError, middlebrook, phase_margin, read_wrdata, step_response, worst  # noqa: E402
 
 # A loop is opened at a block's output port in the bench (output), at its
 # input port (input), or at one gate inside a copy of a cell (gate). The
 # probe goes between the net that drives the cut (the return) and what it
-# drove (the forward side).
+# drove (the forward side). The bias loop opens at the amplifier's output,
+# ahead of the Miller capacitor, which stays with PG.
 LOOPS = {
-    "bias_loop": ("output", "frontend", "xamp", "PG", 0.1),
+    "bias_loop": ("output", "frontend", "xamp", "OUT", 0.1),
     "follower": ("input", "frontend", "xcore", "FG", 0.1),
     "int1": ("gate", "int1", "int1", "XMI1", 10.0),
     "int2": ("gate", "int2", "int2", "XM2", 10.0),
@@ -31,7 +32,7 @@ vbs bs 0 {vdd}
 vrst rst 0 {vdd}
 vvg vg 0 0.6
 xcore vdd 0 pg pc nb c1 c2 db iadc c2 core
-xamp vdd 0 pg c1 c2 bias_amp
+xamp vdd 0 pg c1 c2 pg bias_amp
 xstart vdd 0 pg startup
 xdac vdd 0 iadc bs vg dac
 xint1 vdd 0 pg pc nb vg1 v1 rst int1
@@ -70,6 +71,21 @@ ldc v2 loop_return 1e10
 """
 
 CONTEXTS = {"frontend": FRONTEND, "int1": INT1, "int2": INT2}
+
+# Allow the operating point 500 Newton steps and shunt every node with
+# 100 TOhm: with the integrators present, gmin stepping can go singular on
+# the rhigh devices' inner nodes.
+OPERATING_POINT = ".option itl1=500 rshunt=1e14"
+
+# Closed bias loop: the amplifier's offset steps by 1 mV at 100 us, with a
+# 1 us edge, and C1 follows it
+STEP_START = 100e-6
+AMPLIFIER = "xamp vdd 0 pg c1 c2 pg bias_amp"
+STEP = """
+xamp vdd 0 pg c1 c2_offset pg bias_amp
+voffset c2_offset c2 dc 0 pwl(0 0 100u 0 101u 1m)
+.option maxord=1
+"""
 
 
 def setting(name):
@@ -145,7 +161,7 @@ def deck(netlist, name):
     else:
         body, forward, driven, copy = cut_at_port(body, netlist, where, what, output=kind == "output")
     lines = [f"* stability bench: {name} loop", f".include {setting('SIGNOFF_HEADER')}",
-             f".include {setting('SIGNOFF_NETLIST')}", copy, body,
+             f".include {setting('SIGNOFF_NETLIST')}", copy, body, OPERATING_POINT,
              "* probe: voltage, then current injection",
              f"vprobe {forward} {driven} dc 0 ac 1",
              f"iprobe 0 {driven} dc 0 ac 0",
@@ -164,18 +180,36 @@ def deck(netlist, name):
     return "\n".join(lines) + "\n"
 
 
+def step_deck():
+    if AMPLIFIER not in FRONTEND:
+        raise SystemExit("stability: the front-end context has no bias amplifier to step")
+    lines = ["* stability bench: bias loop step", f".include {setting('SIGNOFF_HEADER')}",
+             f".include {setting('SIGNOFF_NETLIST')}", FRONTEND.replace(AMPLIFIER, STEP), OPERATING_POINT,
+             ".control", "set num_threads=1",
+             "tran 0.1u 600u",
+             "if vecmax(time) < 599u", "echo \"error: the transient stopped early\"", "end",
+             "set wr_singlescale=false", "set wr_vecnames=false",
+             "wrdata bias_step.txt v(c1)",
+             ".endc", ".end"]
+    return "\n".join(lines) + "\n"
+
+
+def simulate(folder, name, text):
+    path = folder / f"{name}.sp"
+    path.write_text(text)
+    done = subprocess.run(["ngspice", "-b", path.name], cwd=folder, capture_output=True, text=True)
+    (folder / f"{name}.log").write_text(done.stdout + done.stderr)
+    if done.returncode != 0 or re.search(r"(?im)^\s*error|simulation interrupted|no such vector", done.stdout + done.stderr):
+        raise SystemExit(f"stability: ngspice failed on {name}; see {folder / (name + '.log')}")
+
+
 def main():
     folder = Path(setting("SIGNOFF_DIR")).resolve()
     netlist = Path(setting("SIGNOFF_NETLIST")).read_text()
     margins = {}
     for name in LOOPS:
         print(f"stability: {name} loop", flush=True)
-        path = folder / f"{name}.sp"
-        path.write_text(deck(netlist, name))
-        done = subprocess.run(["ngspice", "-b", path.name], cwd=folder, capture_output=True, text=True)
-        (folder / f"{name}.log").write_text(done.stdout + done.stderr)
-        if done.returncode != 0 or re.search(r"(?im)^\s*error|simulation interrupted|no such vector", done.stdout + done.stderr):
-            raise SystemExit(f"stability: ngspice failed on the {name} loop; see {folder / (name + '.log')}")
+        simulate(folder, name, deck(netlist, name))
         try:
             frequency, columns = read_wrdata(folder / f"{name}.txt", ["tv_re", "tv_im", "ti_re", "ti_im"])
             gain = middlebrook(columns["tv_re"] + 1j * columns["tv_im"], columns["ti_re"] + 1j * columns["ti_im"])
@@ -189,6 +223,18 @@ def main():
     # the bias figure is the smaller margin of the two front-end loops
     _, least = worst({name: margins[name] for name in ("bias_loop", "follower")}, key=min)
     print(f"bias_pm_deg = {least:.2f}")
+
+    # step the closed bias loop's offset and watch C1 follow
+    print("stability: bias loop step", flush=True)
+    simulate(folder, "bias_step", step_deck())
+    try:
+        time, columns = read_wrdata(folder / "bias_step.txt", ["c1"])
+        overshoot, ring, settle = step_response(time, columns["c1"], STEP_START)
+    except MeasureError as error:
+        raise SystemExit(f"stability: bias loop step: {error}")
+    print(f"bias_step_overshoot_pct = {100 * overshoot:.2f}")
+    print(f"bias_step_ring_pct = {100 * ring:.3f}")
+    print(f"bias_step_settle_us = {settle * 1e6:.2f}")
 
 
 if __name__ == "__main__":

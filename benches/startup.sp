@@ -14,11 +14,21 @@ rbs vdd bs 10k
 vvg vg 0 dc 0.6 pwl(0 0 1m 0.6)
 xfe vdd 0 bs vg pg pc nb frontend
 
-* Hold PG at VDD from 2.0 ms to 2.5 ms, then let go. The 300 kOhm switch
-* engages over a few microseconds, as a real hold would.
+* Drop the core out from 2.0 ms to 2.5 ms, then let go: a 30 kOhm switch
+* onto a rail that lifts PG over 100 us to where a source unit carries 0.03 %
+* of its operating current, below the start-up's release level. PG is not
+* pulled to VDD: once QA is off, C1 follows PG through Cc and would leave QA
+* at up to 1.9 V (slow), a state that the start-up circuit does not let the
+* core reach.
 vhold hold 0 dc 0 pwl(0 0 2m 0 2.001m 1 2.5m 1 2.501m 0)
-shold pg vdd hold 0 hold_switch
-.model hold_switch sw vt=0.5 vh=0.1 ron=300k roff=1e13
+vrail rail 0 dc 0 pwl(0 0 1 0)
+shold pg rail hold 0 hold_switch
+.model hold_switch sw vt=0.5 vh=0.1 ron=30k roff=1e13
+
+* a source unit apart from the circuit, for the hold's level
+xunit unit_drain unit_gate vdd vdd sg13_hv_pmos w=16u l=25u ng=1 m=1 mm_ok=0
+vunit_drain unit_drain 0 0
+vunit_gate unit_gate 0 0
 
 .control
 set num_threads=1
@@ -27,7 +37,18 @@ set num_threads=1
 op
 let e1_dc = v(xfe.xcore.e1)
 set e1_ref = $&e1_dc
+let pg_dc = v(pg)
+set pg_op = $&pg_dc
 echo "operating point found"
+
+* Set the hold's rail where the unit carries 0.03 % of its current at PG, or
+* at VDD where its leakage stays above that
+dc vunit_gate 0 $&v(vdd) 1m
+meas dc unit_op find i(vunit_drain) at=$pg_op
+let unit_off = 3e-4*unit_op
+let pg_held = vecmax(v(unit_gate)*(i(vunit_drain) gt unit_off))
+print pg_held
+alter @vrail[pwl] = [ 0 $pg_op 2m $pg_op 2.1m $&pg_held ]
 
 save v(xfe.xcore.e1) v(xfe.c1) v(xfe.c2) v(nb) v(xfe.xcore.mid_iadc) v(xfe.xdac.dump)
 tran 1u 4m

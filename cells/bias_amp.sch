@@ -6,14 +6,16 @@ S {}
 E {}
 T {bias amplifier} -400 -900 0 0 0.5 0.5 {}
 T {Five-transistor OTA comparing the collectors. C1 drives the mirror side, so PG rises with C1
-and the loop through QA and R1 equalises the collector currents. PG carries the gates of every
-IPTAT copy and is the dominant pole. Rz and Cc put a zero on C1 near the crossover.} -400 -860 0 0 0.25 0.25 {}
+and the loop through QA and R1 equalises the collector currents. Miller capacitor Cc and
+nulling resistor Rz in series from PG to C1. OUT is the OTA output ahead of Cc, joined to PG
+one level up, so a bench can open the loop there.} -400 -860 0 0 0.25 0.25 {}
 
 C {iopin.sym} -400 -700 0 1 {name=p1 lab=VDD}
 C {iopin.sym} -400 -660 0 1 {name=p2 lab=VSS}
-C {opin.sym} -300 -620 0 0 {name=p3 lab=PG}
+C {iopin.sym} -400 -620 0 1 {name=p3 lab=PG}
 C {ipin.sym} -400 -580 0 0 {name=p4 lab=C1}
 C {ipin.sym} -400 -540 0 0 {name=p5 lab=C2}
+C {opin.sym} -300 -500 0 0 {name=p6 lab=OUT}
 
 T {tail bias} 0 -700 0 0 0.3 0.3 {}
 C {sg13g2_pr/sg13_hv_pmos.sym} 0 -600 0 0 {name=MP_REF
@@ -79,12 +81,12 @@ m=1
 model=sg13_hv_nmos
 spiceprefix=X
 }
-C {lab_pin.sym} 770 -580 0 1 {name=l17 lab=PG}
+C {lab_pin.sym} 770 -580 0 1 {name=l17 lab=OUT}
 C {lab_pin.sym} 730 -550 0 0 {name=l18 lab=C2}
 C {lab_pin.sym} 770 -520 0 1 {name=l19 lab=TAIL}
 C {lab_pin.sym} 770 -550 0 1 {name=l20 lab=VSS}
 T {10u/2u pair, weak inversion; 0.27 V of VDS
-left on MN_IN2 at slow, where PG is 0.87 V} 520 -500 0 0 0.2 0.2 {}
+left on MN_IN2 at slow, where OUT is 0.87 V} 520 -500 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_pmos.sym} 500 -750 0 0 {name=MP_LOAD1
 l=8u
 w=4u
@@ -107,7 +109,7 @@ spiceprefix=X
 }
 C {lab_pin.sym} 770 -780 0 1 {name=l25 lab=VDD}
 C {lab_pin.sym} 730 -750 0 0 {name=l26 lab=MIRROR}
-C {lab_pin.sym} 770 -720 0 1 {name=l27 lab=PG}
+C {lab_pin.sym} 770 -720 0 1 {name=l27 lab=OUT}
 C {lab_pin.sym} 770 -750 0 1 {name=l28 lab=VDD}
 T {4u/8u mirror} 790 -800 0 0 0.2 0.2 {}
 
@@ -121,29 +123,31 @@ spiceprefix=X
 b=0
 m=1
 }
-C {lab_pin.sym} 1000 -630 0 1 {name=l29 lab=C1}
+C {lab_pin.sym} 1000 -630 0 1 {name=l29 lab=PG}
 C {lab_pin.sym} 1000 -570 0 1 {name=l30 lab=ZERO}
-T {Rz 1.8 MOhm} 1040 -600 0 0 0.2 0.2 {}
+T {Rz 1.8 MOhm (1.0 MOhm at fast), above 1/gm of the
+PG-to-C1 path at every corner (0.6 MOhm at slow), so the
+zero of Cc lies in the left half-plane} 1040 -620 0 0 0.2 0.2 {}
 C {sg13g2_pr/cap_cmim.sym} 1000 -450 0 0 {name=C_C
 model=cap_cmim
-w=81.6e-6
-l=81.6e-6
+w=57.7e-6
+l=57.7e-6
 m=1
 spiceprefix=X
 }
 C {lab_pin.sym} 1000 -480 0 1 {name=l31 lab=ZERO}
-C {lab_pin.sym} 1000 -420 0 1 {name=l32 lab=VSS}
-T {Cc 10 pF to VSS, not to PG. A Miller capacitor to
-PG closes a positive loop through C1 around the OTA and
-pulls C1 below VSS while the start-up pulls PG down.} 1040 -470 0 0 0.2 0.2 {}
+C {lab_pin.sym} 1000 -420 0 1 {name=l32 lab=C1}
+T {Cc 5 pF, Miller from PG to C1: PG is the dominant
+pole, 78 to 87 deg over the corners. C1 follows PG
+through it whenever QA is off.} 1040 -470 0 0 0.2 0.2 {}
 
 T {wire loads} 0 -250 0 0 0.3 0.3 {}
-C {sg13g2_pr/cap_cpara.sym} 0 -150 0 0 {name=CW_PG
+C {sg13g2_pr/cap_cpara.sym} 0 -150 0 0 {name=CW_OUT
 model=cparasitic
 C=20f
 spiceprefix=X
 }
-C {lab_pin.sym} 0 -180 0 1 {name=l33 lab=PG}
+C {lab_pin.sym} 0 -180 0 1 {name=l33 lab=OUT}
 C {lab_pin.sym} 0 -120 0 1 {name=l34 lab=VSS}
 C {sg13g2_pr/cap_cpara.sym} 150 -150 0 0 {name=CW_C1
 model=cparasitic
@@ -159,3 +163,31 @@ spiceprefix=X
 }
 C {lab_pin.sym} 300 -180 0 1 {name=l37 lab=C2}
 C {lab_pin.sym} 300 -120 0 1 {name=l38 lab=VSS}
+C {sg13g2_pr/cap_cpara.sym} 450 -150 0 0 {name=CW_REF
+model=cparasitic
+C=5f
+spiceprefix=X
+}
+C {lab_pin.sym} 450 -180 0 1 {name=l39 lab=REF}
+C {lab_pin.sym} 450 -120 0 1 {name=l40 lab=VSS}
+C {sg13g2_pr/cap_cpara.sym} 600 -150 0 0 {name=CW_TAIL
+model=cparasitic
+C=5f
+spiceprefix=X
+}
+C {lab_pin.sym} 600 -180 0 1 {name=l41 lab=TAIL}
+C {lab_pin.sym} 600 -120 0 1 {name=l42 lab=VSS}
+C {sg13g2_pr/cap_cpara.sym} 750 -150 0 0 {name=CW_MIRROR
+model=cparasitic
+C=5f
+spiceprefix=X
+}
+C {lab_pin.sym} 750 -180 0 1 {name=l43 lab=MIRROR}
+C {lab_pin.sym} 750 -120 0 1 {name=l44 lab=VSS}
+C {sg13g2_pr/cap_cpara.sym} 900 -150 0 0 {name=CW_ZERO
+model=cparasitic
+C=5f
+spiceprefix=X
+}
+C {lab_pin.sym} 900 -180 0 1 {name=l45 lab=ZERO}
+C {lab_pin.sym} 900 -120 0 1 {name=l46 lab=VSS}

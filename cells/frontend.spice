@@ -5,8 +5,8 @@
 * NPN core and IPTAT sources, the follower's gate FG on C2
 xcore VDD VSS PG PC NB C1 C2 DB IADC C2 core
 
-* collector-equalising loop
-xamp VDD VSS PG C1 C2 bias_amp
+* collector-equalising loop, the amplifier output OUT on PG
+xamp VDD VSS PG C1 C2 PG bias_amp
 xstart VDD VSS PG startup
 
 * 1-bit DAC and dumper
