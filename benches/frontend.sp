@@ -1,61 +1,99 @@
-* front end IADC against dVBE/R1
+* front end IADC against dVBE/R1 in both DAC states
 
-.include cells/frontend.spice
+* Schematic netlists of the blocks around the core. Where a configuration
+* lists these cells, signoff drops the copies and supplies its own.
+.include build/netlist/bias_amp.spice
+.include build/netlist/startup.spice
+.include build/netlist/dac.spice
 
 * Use first-order Gear: with the second-order formula the kit's npn13G2 (VBIC)
 * can stall the time step whenever the NPNs pass near zero current.
 .option maxord=1
 
-* Start from the operating point. If that were the zero-current state, the
-* start-up would move it and the drift check below would catch it.
+* supply and BS through 10 kOhm
 vdd vdd 0 {vdd}
+vbs bs_drive 0 {vdd}
+rbs bs_drive bs 10k
 
-* Hold BS high and VG near VBE, so IADC is the current into vvg
-rbs vdd bs 10k
-vvg vg 0 0.6
-xfe vdd 0 bs vg pg pc nb frontend
+* VG, held at this sample's own VBE
+evg vg 0 nb 0 1
 
-* Drive an R1 replica of the same four segments with a known current
-irep 0 rep_top 0.5u
-xrep3 rep_top rep_1 0 rhigh w=2e-6 l=36e-6 m=1 b=0
-xrep2 rep_1 rep_2 0 rhigh w=2e-6 l=36e-6 m=1 b=0
-xrep1 rep_2 rep_3 0 rhigh w=2e-6 l=36e-6 m=1 b=0
-xrep0 rep_3 0 0 rhigh w=2e-6 l=36e-6 m=1 b=0
+* front end as in cells/frontend.spice. IADC is the current into VG with BS
+* high, and the current through the ammeter into the dumper with BS low.
+xcore vdd 0 pg pc nb c1 c2 db iadc_core c2 core
+viadc iadc_core iadc 0
+xamp vdd 0 pg c1 c2 pg bias_amp
+xstart vdd 0 pg startup
+xdac vdd 0 iadc bs vg dac
+
+* known current into R1, zero while the front end runs
+ir1 0 xcore.e1 0
 
 .control
 set num_threads=1
-save v(xfe.xcore.e1) i(vvg) v(rep_top) i(vdd)
-echo "settling the front end"
-tran 1u 600u
+save i(evg) i(viadc) v(xcore.e1) i(vdd)
 
-* Refuse a transient that stopped early (the missing vector voids the run)
+* Settle with BS high, IADC into VG. The run starts from the operating point,
+* and the drift check catches a start from the zero-current state.
+echo "settling the front end, BS high"
+tran 1u 600u
 if vecmax(time) < 599u
   echo "error: the transient stopped early"
   print transient_incomplete
 end
-
-* Average over the last 100 us
-meas tran iadc avg i(vvg) from=500u to=600u
-meas tran iadc_early avg i(vvg) from=300u to=400u
-meas tran dvbe avg v(xfe.xcore.e1) from=500u to=600u
-meas tran vrep avg v(rep_top) from=500u to=600u
+meas tran iadc_high avg i(evg) from=500u to=600u
+meas tran iadc_high_early avg i(evg) from=300u to=400u
+meas tran dvbe_high avg v(xcore.e1) from=500u to=600u
 meas tran idd avg i(vdd) from=500u to=600u
-let r1 = vrep/0.5u
-let drift_pct = 100*abs(iadc_early/iadc - 1)
-let ratio_error_pct = 100*abs(iadc*r1/dvbe - 1)
-let iadc_ua = iadc*1e6
-let dvbe_mv = dvbe*1e3
-let r1_kohm = r1*1e-3
-let idd_ua = -idd*1e6
-print iadc_ua dvbe_mv r1_kohm idd_ua drift_pct
+set iadc_vg = $&iadc_high
+set iadc_vg_early = $&iadc_high_early
+set dvbe_vg = $&dvbe_high
+set idd = $&idd
 
-* Refuse a front end that is still moving
+* Settle again with BS low, IADC into the dumper
+echo "settling the front end, BS low"
+alter vbs dc = 0
+tran 1u 600u
+if vecmax(time) < 599u
+  echo "error: the transient stopped early"
+  print transient_incomplete
+end
+meas tran iadc_low avg i(viadc) from=500u to=600u
+meas tran iadc_low_early avg i(viadc) from=300u to=400u
+meas tran dvbe_low avg v(xcore.e1) from=500u to=600u
+set iadc_dump = $&iadc_low
+set iadc_dump_early = $&iadc_low_early
+set dvbe_dump = $&dvbe_low
+
+* Measure this sample's R1 with the IP unpowered: its own four segments carry
+* the measured IADC, so they sit at the operating voltage
+echo "measuring R1"
+alter vdd dc = 0
+alter ir1 dc = $iadc_vg
+op
+let r1 = v(xcore.e1)/$iadc_vg
+
+* Refuse a zero-current state, and a front end that is still moving
+let dvbe_mv = $dvbe_vg*1e3
+if dvbe_mv < 10
+  echo "error: the core carries no current"
+  print core_not_running
+end
+let drift_pct = 100*max(abs($iadc_vg_early/$iadc_vg - 1), abs($iadc_dump_early/$iadc_dump - 1))
 if drift_pct > 0.01
   echo "error: the front end has not settled"
   print front_end_not_settled
 end
 
-print ratio_error_pct
+* Ratio in each DAC state, and the worse
+let ratio_vg_pct = 100*abs($iadc_vg*r1/$dvbe_vg - 1)
+let ratio_dump_pct = 100*abs($iadc_dump*r1/$dvbe_dump - 1)
+let ratio_error_pct = max(ratio_vg_pct, ratio_dump_pct)
+let iadc_ua = $iadc_vg*1e6
+let r1_kohm = r1*1e-3
+let idd_ua = -$idd*1e6
+print dvbe_mv iadc_ua r1_kohm idd_ua drift_pct
+print ratio_vg_pct ratio_dump_pct ratio_error_pct
 .endc
 
 .end
