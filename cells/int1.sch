@@ -47,7 +47,7 @@ VDS 0.35 V at slow, -40 C} 40 -560 0 0 0.2 0.2 {}
 
 T {input pair} 0 -480 0 0 0.3 0.3 {}
 C {sg13g2_pr/sg13_hv_pmos.sym} 0 -400 0 0 {name=MI1
-l=2u
+l=4u
 w=40u
 ng=1
 m=1
@@ -59,7 +59,7 @@ C {lab_pin.sym} 20 -370 0 1 {name=l10 lab=FOLD_A}
 C {lab_pin.sym} -20 -400 0 0 {name=l11 lab=VG}
 C {lab_pin.sym} 20 -400 0 1 {name=l12 lab=TAIL}
 C {sg13g2_pr/sg13_hv_pmos.sym} 200 -400 0 0 {name=MI2
-l=2u
+l=4u
 w=40u
 ng=1
 m=1
@@ -70,9 +70,10 @@ C {lab_pin.sym} 220 -430 0 1 {name=l13 lab=TAIL}
 C {lab_pin.sym} 220 -370 0 1 {name=l14 lab=FOLD_B}
 C {lab_pin.sym} 180 -400 0 0 {name=l15 lab=NB}
 C {lab_pin.sym} 220 -400 0 1 {name=l16 lab=TAIL}
-T {gm/ID 21 in weak inversion. Wells on the tail
-drop the body effect and give the tail its
-headroom with VG at 0.74 V} 40 -360 0 0 0.2 0.2 {}
+T {40u/4u, weak inversion, gm/ID 21. Wells on the
+tail drop the body effect and give the tail its
+headroom with VG at 0.74 V. 160 um2 holds the
+pair's share of the offset near 0.5 mV} 40 -360 0 0 0.2 0.2 {}
 
 T {fold} 400 -700 0 0 0.3 0.3 {}
 C {sg13g2_pr/sg13_hv_pmos.sym} 400 -600 0 0 {name=MP1
@@ -126,8 +127,8 @@ C {lab_pin.sym} 620 -400 0 1 {name=l32 lab=VDD}
 T {core unit pairs, one IPTAT each} 440 -500 0 0 0.2 0.2 {}
 
 C {sg13g2_pr/sg13_hv_nmos.sym} 400 -200 0 0 {name=MC1
-l=2u
-w=8u
+l=4u
+w=16u
 ng=1
 m=1
 model=sg13_hv_nmos
@@ -138,8 +139,8 @@ C {lab_pin.sym} 420 -170 0 1 {name=l34 lab=FOLD_A}
 C {lab_pin.sym} 380 -200 0 0 {name=l35 lab=CASCODE}
 C {lab_pin.sym} 420 -200 0 1 {name=l36 lab=VSS}
 C {sg13g2_pr/sg13_hv_nmos.sym} 600 -200 0 0 {name=MC2
-l=2u
-w=8u
+l=4u
+w=16u
 ng=1
 m=1
 model=sg13_hv_nmos
@@ -149,10 +150,10 @@ C {lab_pin.sym} 620 -230 0 1 {name=l37 lab=STAGE1}
 C {lab_pin.sym} 620 -170 0 1 {name=l38 lab=FOLD_B}
 C {lab_pin.sym} 580 -200 0 0 {name=l39 lab=CASCODE}
 C {lab_pin.sym} 620 -200 0 1 {name=l40 lab=VSS}
-T {8/2 cascodes at one IPTAT} 440 -140 0 0 0.2 0.2 {}
+T {16u/4u cascodes at one IPTAT, weak inversion} 440 -140 0 0 0.2 0.2 {}
 
 C {sg13g2_pr/sg13_hv_nmos.sym} 400 0 0 0 {name=MN1
-l=2u
+l=14u
 w=20u
 ng=1
 m=1
@@ -164,7 +165,7 @@ C {lab_pin.sym} 420 30 0 1 {name=l42 lab=VSS}
 C {lab_pin.sym} 380 0 0 0 {name=l43 lab=MIRROR}
 C {lab_pin.sym} 420 0 0 1 {name=l44 lab=VSS}
 C {sg13g2_pr/sg13_hv_nmos.sym} 600 0 0 0 {name=MN2
-l=2u
+l=14u
 w=20u
 ng=1
 m=1
@@ -175,8 +176,10 @@ C {lab_pin.sym} 620 -30 0 1 {name=l45 lab=FOLD_B}
 C {lab_pin.sym} 620 30 0 1 {name=l46 lab=VSS}
 C {lab_pin.sym} 580 0 0 0 {name=l47 lab=MIRROR}
 C {lab_pin.sym} 620 0 0 1 {name=l48 lab=VSS}
-T {20/2 at two IPTAT, the current density of MS,
-so STAGE1 rests at the MIRROR voltage} 440 60 0 0 0.2 0.2 {}
+T {20u/14u at two IPTAT, gm/ID 16 (slow) to 8 (fast):
+MIRROR sits high enough to leave the cascodes
+50 mV at fast, and 280 um2 at that gm/ID keeps
+the sinks' share of the offset below 0.6 mV} 440 60 0 0 0.2 0.2 {}
 
 T {cascode bias} 800 -700 0 0 0.3 0.3 {}
 C {sg13g2_pr/sg13_hv_pmos.sym} 800 -600 0 0 {name=MP3
@@ -203,21 +206,37 @@ C {lab_pin.sym} 820 -430 0 1 {name=l53 lab=TOP_BIAS}
 C {lab_pin.sym} 820 -370 0 1 {name=l54 lab=CASCODE}
 C {lab_pin.sym} 780 -400 0 0 {name=l55 lab=PC}
 C {lab_pin.sym} 820 -400 0 1 {name=l56 lab=VDD}
-T {one IPTAT into MD} 840 -500 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 800 -200 0 0 {name=MD
-l=12u
-w=2u
+T {one IPTAT into MCB and RB} 840 -500 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 800 -200 0 0 {name=MCB
+l=4u
+w=16u
 ng=1
 m=1
 model=sg13_hv_nmos
 spiceprefix=X
 }
 C {lab_pin.sym} 820 -230 0 1 {name=l57 lab=CASCODE}
-C {lab_pin.sym} 820 -170 0 1 {name=l58 lab=VSS}
+C {lab_pin.sym} 820 -170 0 1 {name=l58 lab=BIAS_MID}
 C {lab_pin.sym} 780 -200 0 0 {name=l59 lab=CASCODE}
 C {lab_pin.sym} 820 -200 0 1 {name=l60 lab=VSS}
-T {2/12 diode: FOLD_A/B at 0.14 V (slow)
-to 0.30 V (fast)} 840 -140 0 0 0.2 0.2 {}
+T {replica of MC1 and MC2 at their current:
+FOLD_A and FOLD_B sit at BIAS_MID} 840 -140 0 0 0.2 0.2 {}
+C {sg13g2_pr/rhigh.sym} 800 0 0 0 {name=RB[19:0]
+w=2e-6
+l=36e-6
+model=rhigh
+body=VSS
+spiceprefix=X
+b=0
+m=1
+}
+C {lab_pin.sym} 800 -30 0 0 {name=l99 lab=BIAS_MID,BIAS_[1:19]}
+C {lab_pin.sym} 800 30 0 0 {name=l100 lab=BIAS_[1:19],VSS}
+T {20 R1 segments, 5 R1, carrying IPTAT: BIAS_MID
+is 5 dVBE, 0.20 V at -40 C to 0.35 V at 125 C.
+The sinks sit in weak to moderate inversion, where
+VDSsat grows with kT/q, so a PTAT bias tracks them;
+a strong-inversion diode does not} 840 40 0 0 0.2 0.2 {}
 
 T {second stage} 1000 -700 0 0 0.3 0.3 {}
 C {sg13g2_pr/sg13_hv_pmos.sym} 1000 -600 0 0 {name=MP4
@@ -271,8 +290,8 @@ C {lab_pin.sym} 1220 -400 0 1 {name=l76 lab=VDD}
 T {two units of load: sources ICTAT
 up to 0.85 IPTAT while BS is low} 1040 -500 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_nmos.sym} 1000 0 0 0 {name=MS
-l=2u
-w=20u
+l=5u
+w=7u
 ng=1
 m=1
 model=sg13_hv_nmos
@@ -282,11 +301,13 @@ C {lab_pin.sym} 1020 -30 0 1 {name=l77 lab=V1}
 C {lab_pin.sym} 1020 30 0 1 {name=l78 lab=VSS}
 C {lab_pin.sym} 980 0 0 0 {name=l79 lab=STAGE1}
 C {lab_pin.sym} 1020 0 0 1 {name=l80 lab=VSS}
-T {20/2 weak inversion, gm 25 uS at
-two IPTAT sets the output pole} 1040 60 0 0 0.2 0.2 {}
+T {7u/5u at about two IPTAT, near the sinks' current
+density, so STAGE1 rests near MIRROR and MC2 keeps
+the headroom of MC1. gm 10 uS (typical) sets the
+output pole} 1040 60 0 0 0.2 0.2 {}
 
 T {compensation} 1400 -700 0 0 0.3 0.3 {}
-C {sg13g2_pr/rhigh.sym} 1400 -600 0 0 {name=RZ[1:0]
+C {sg13g2_pr/rhigh.sym} 1400 -600 0 0 {name=RZ[6:0]
 w=2e-6
 l=36e-6
 model=rhigh
@@ -295,19 +316,19 @@ spiceprefix=X
 b=0
 m=1
 }
-C {lab_pin.sym} 1400 -630 0 0 {name=l81 lab=STAGE1,ZERO_MID}
-C {lab_pin.sym} 1400 -570 0 0 {name=l82 lab=ZERO_MID,ZERO}
-T {2 units, 51 k: zero into the LHP} 1440 -600 0 0 0.2 0.2 {}
+C {lab_pin.sym} 1400 -630 0 0 {name=l81 lab=STAGE1,ZERO_[1:6]}
+C {lab_pin.sym} 1400 -570 0 0 {name=l82 lab=ZERO_[1:6],ZERO}
+T {7 units, 180 kOhm, above 1/gm of MS: zero in the LHP} 1440 -600 0 0 0.2 0.2 {}
 C {sg13g2_pr/cap_cmim.sym} 1400 -400 0 0 {name=CC
 model=cap_cmim
-w=32e-6
-l=32e-6
+w=30.4e-6
+l=30.4e-6
 m=1
 spiceprefix=X
 }
 C {lab_pin.sym} 1400 -430 0 0 {name=l83 lab=ZERO}
 C {lab_pin.sym} 1400 -370 0 0 {name=l84 lab=V1}
-T {1.5 pF: UGF 1 MHz} 1440 -400 0 0 0.2 0.2 {}
+T {1.4 pF: unity gain at 0.75 to 1.5 MHz} 1440 -400 0 0 0.2 0.2 {}
 
 T {integrator} 1700 -700 0 0 0.3 0.3 {}
 C {sg13g2_pr/cap_cmim.sym} 1700 -600 0 0 {name=CI
@@ -372,3 +393,60 @@ C {lab_pin.sym} 2500 -630 0 0 {name=l97 lab=NB}
 C {lab_pin.sym} 2500 -570 0 0 {name=l98 lab=VSS}
 T {V1 to int2, VG to the DAC and R2,
 NB from the core} 2140 -520 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cpara.sym} 2100 -300 0 0 {name=CW4
+model=cparasitic
+C=10f
+spiceprefix=X
+}
+C {lab_pin.sym} 2100 -330 0 0 {name=l101 lab=TAIL}
+C {lab_pin.sym} 2100 -270 0 0 {name=l102 lab=VSS}
+C {sg13g2_pr/cap_cpara.sym} 2300 -300 0 0 {name=CW5
+model=cparasitic
+C=10f
+spiceprefix=X
+}
+C {lab_pin.sym} 2300 -330 0 0 {name=l103 lab=FOLD_A}
+C {lab_pin.sym} 2300 -270 0 0 {name=l104 lab=VSS}
+C {sg13g2_pr/cap_cpara.sym} 2500 -300 0 0 {name=CW6
+model=cparasitic
+C=10f
+spiceprefix=X
+}
+C {lab_pin.sym} 2500 -330 0 0 {name=l105 lab=FOLD_B}
+C {lab_pin.sym} 2500 -270 0 0 {name=l106 lab=VSS}
+C {sg13g2_pr/cap_cpara.sym} 2700 -300 0 0 {name=CW7
+model=cparasitic
+C=10f
+spiceprefix=X
+}
+C {lab_pin.sym} 2700 -330 0 0 {name=l107 lab=MIRROR}
+C {lab_pin.sym} 2700 -270 0 0 {name=l108 lab=VSS}
+C {sg13g2_pr/cap_cpara.sym} 2100 -100 0 0 {name=CW8
+model=cparasitic
+C=10f
+spiceprefix=X
+}
+C {lab_pin.sym} 2100 -130 0 0 {name=l109 lab=STAGE1}
+C {lab_pin.sym} 2100 -70 0 0 {name=l110 lab=VSS}
+C {sg13g2_pr/cap_cpara.sym} 2300 -100 0 0 {name=CW9
+model=cparasitic
+C=10f
+spiceprefix=X
+}
+C {lab_pin.sym} 2300 -130 0 0 {name=l111 lab=CASCODE}
+C {lab_pin.sym} 2300 -70 0 0 {name=l112 lab=VSS}
+C {sg13g2_pr/cap_cpara.sym} 2500 -100 0 0 {name=CW10
+model=cparasitic
+C=5f
+spiceprefix=X
+}
+C {lab_pin.sym} 2500 -130 0 0 {name=l113 lab=BIAS_MID}
+C {lab_pin.sym} 2500 -70 0 0 {name=l114 lab=VSS}
+C {sg13g2_pr/cap_cpara.sym} 2700 -100 0 0 {name=CW11
+model=cparasitic
+C=5f
+spiceprefix=X
+}
+C {lab_pin.sym} 2700 -130 0 0 {name=l115 lab=ZERO}
+C {lab_pin.sym} 2700 -70 0 0 {name=l116 lab=VSS}
+T {inner nodes} 2140 -380 0 0 0.2 0.2 {}
