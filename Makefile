@@ -7,8 +7,10 @@ CORNER ?= typical
 export PDK := ihp-sg13g2
 
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
+CROSSED := ff_1v8_125,ss_bcs_m40,ss_bcs_125,ff_wcs_m40,ff_wcs_125,tt_2v2_m40
+CROSSED_BENCHES := frontend headroom stability startup int2
 
-.PHONY: all netlist sensor unit signoff test clean
+.PHONY: all netlist sensor unit signoff test crossed clean
 
 all: netlist
 
@@ -23,6 +25,10 @@ build/netlist/%.spice: cells/%.sch $(wildcard cells/*.sym) xschemrc
 # simulate the whole circuit at one corner
 sensor: netlist
 	signoff sim signoff/apptj.toml sensor --corner $(CORNER) --out build/work/sensor -j 1
+
+# run the block benches once at the crossed corners, outside CI
+crossed: netlist
+	signoff sim corners/crossed.toml $(CROSSED_BENCHES) --corner $(CROSSED) --samples 0 -j 3 --out build/crossed
 
 unit:
 	$(PYTHON) -m pytest -q tests

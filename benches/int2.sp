@@ -2,6 +2,10 @@
 
 .include cells/frontend.spice
 
+* Allow the operating point 500 Newton steps and shunt every node with 100 TOhm:
+* at ss with bcs passives and -40 C the Newton iterate otherwise reaches NaN.
+.option itl1=500 rshunt=1e14
+
 * supplies, int2 on its own source for its current
 vdd vdd 0 {vdd}
 vdd_int2 vdd_int2 0 {vdd}
