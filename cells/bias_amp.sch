@@ -125,8 +125,8 @@ m=1
 }
 C {lab_pin.sym} 1000 -630 0 1 {name=l29 lab=PG}
 C {lab_pin.sym} 1000 -570 0 1 {name=l30 lab=ZERO}
-T {Rz 1.8 MOhm (1.0 MOhm at fast), above 1/gm of the
-PG-to-C1 path at every corner (0.6 MOhm at slow), so the
+T {Rz 1.9 MOhm (1.2 MOhm at fast), above 1/gm of the
+PG-to-C1 path at every corner (0.5 MOhm at slow), so the
 zero of Cc lies in the left half-plane} 1040 -620 0 0 0.2 0.2 {}
 C {sg13g2_pr/cap_cmim.sym} 1000 -450 0 0 {name=C_C
 model=cap_cmim
@@ -138,7 +138,7 @@ spiceprefix=X
 C {lab_pin.sym} 1000 -480 0 1 {name=l31 lab=ZERO}
 C {lab_pin.sym} 1000 -420 0 1 {name=l32 lab=C1}
 T {Cc 5 pF, Miller from PG to C1: PG is the dominant
-pole, 78 to 87 deg over the corners. C1 follows PG
+pole, 79 to 86 deg over the corners. C1 follows PG
 through it whenever QA is off.} 1040 -470 0 0 0.2 0.2 {}
 
 T {wire loads} 0 -250 0 0 0.3 0.3 {}

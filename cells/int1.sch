@@ -178,7 +178,7 @@ C {lab_pin.sym} 580 0 0 0 {name=l47 lab=MIRROR}
 C {lab_pin.sym} 620 0 0 1 {name=l48 lab=VSS}
 T {20u/14u at two IPTAT, gm/ID 16 (slow) to 8 (fast):
 MIRROR sits high enough to leave the cascodes
-50 mV at fast, and 280 um2 at that gm/ID keeps
+100 mV at fast, and 280 um2 at that gm/ID keeps
 the sinks' share of the offset below 0.6 mV} 440 60 0 0 0.2 0.2 {}
 
 T {cascode bias} 800 -700 0 0 0.3 0.3 {}

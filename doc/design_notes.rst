@@ -9,8 +9,14 @@ Front end
 PC latch at power-up
    With no cascode in the PC branch, PG at 0 V drove PC to 1.3 V. The cascodes then turned off, C1 sat at VSS and held PG low. A diode-connected replica cascode in the PC branch removed the second state.
 
-Bias-amplifier compensation from PG to C1
-   A Miller capacitor from PG to C1 made the step response ring near 40 kHz. The start-up kick also pulled C1 below VSS, and with the loop broken at PG the amplifier and Cc formed a positive local loop, so the loop gain had a right-half-plane pole and no usable margin. Rz and Cc now go from C1 to VSS, which makes PG the dominant pole (69 degrees at 78 kHz, typical).
+Bias-amplifier compensation
+   A Miller capacitor from PG to C1 without a nulling resistor rang near 40 kHz. The path from PG to C1 has a small transconductance (a source unit, less the part that QA's degenerated collector follows), so the right-half-plane zero gm/(2 pi Cc) fell near the crossover. An RC from C1 to VSS (10 pF, 1.6 MOhm) removed the ring but is not the Miller-compensated five-transistor OTA that the specification names. Cc (5 pF) and Rz (1.9 MOhm, from 2.8 MOhm at slow to 1.2 MOhm at fast) now go in series from PG to C1. Rz exceeds 1/gm of the PG-to-C1 path at every corner (0.5 MOhm at slow, 0.3 MOhm at fast), so the zero lies in the left half-plane. The bias loop has 78.9 to 85.5 degrees at 55 kHz to 79 kHz over the three corners, and C1 follows a 1 mV step of the amplifier's offset with 0.3 % to 1.8 % overshoot and no second swing, settling to 1 % in 20 us to 36 us (stability bench). With Rz shorted the margin falls to 11 to 21 degrees.
+
+Opening the bias loop
+   The bench opened the bias loop at PG, between bias_amp and the blocks it drives. Cc stayed closed around the amplifier through C1, and the cut showed a positive local loop that the closed circuit does not have. The amplifier's output now has its own port OUT, joined to PG in cells/frontend.spice, and the bench opens the loop there, ahead of Cc. The cut needs no device of the core, so it also works on the extracted core.
+
+C1 follows PG while QA is off
+   With Cc from PG to C1, C1 follows any rise of PG once QA stops sinking current. The start-up bench held the core off by pulling PG to VDD through 300 kOhm, which lifted C1 until the clamp MC_HIGH caught it at C2 + 0.6 V and left QA at 1.94 V (slow) and 1.66 V (typical). The bench now drops the core out as a disturbance would: a 30 kOhm switch onto a rail that lifts PG over 100 us to where a source unit carries 0.03 % of its operating current, which is below the start-up circuit's release level. QA then stays at 1.37 V or less, and the core carries 0.19 % to 0.54 % of its current while held. Note that any zero-current state at full supply leaves QA near C2 + 0.6 V, and only the start-up circuit keeps the core out of it.
 
 Collector leakage at 125 C
    The 14 QA units leak about 85 pA each to the substrate, which added 0.11 % to 0.17 % to IADC. Dummy collectors on the IADC node would have put 0.3 pF on the DAC's switching node. Fourteen off replicas now sit on the node between the IADC source and its cascode, and the front-end error at 125 C is 0.015 % to 0.03 %.
@@ -22,10 +28,22 @@ Start-up extremes
    QA saturated deeply while the core started, and C1 floated while the core was off. Two clamps from C2 to C1, off in normal operation, hold both. The dumper idled at zero current and stalled the solver when cold, so a 24 nA trickle now feeds it.
 
 Bench artefacts in start-up
-   A fixed 0.6 V on VG back-powered the IP while VDD was 0 V, so the bench now ramps VG with VDD. A 1 kOhm hold switch on PG yanked the core and raised VCE to 1.54 V at the fast corner. The hold is now 300 kOhm, which still turns the core off to 0.1 % to 0.3 %.
+   A fixed 0.6 V on VG back-powered the IP while VDD was 0 V, so the bench now ramps VG with VDD. A 1 kOhm hold switch on PG yanked the core and raised VCE to 1.54 V at the fast corner (see also the entry on C1 above).
+
+Replica R1 in the ratio benches
+   The headroom and frontend benches divided by an R1 replica that drew its own mismatch, up to 1.2 % away from the sample's own R1, and yield_iadc read 1.53 % (6 of 40 samples above 1 %). Both benches now pass the measured IADC through the sample's own four R1 segments with the IP unpowered, from a bench source on E1, and read their voltage. The same 40 samples give 0.879 % worst, the figure that a 0 V source in series with R1 gives.
+
+VG and the dumper in the frontend bench
+   The frontend bench held VG at 0.6 V at every temperature and kept BS high, so the dumper never carried IADC. VG now follows NB, and IADC is read with BS high (into VG) and with BS low (into the dumper); the worse of the two is the figure. At 125 C the two differ by up to 0.002 % through the switches' well leakage into VG.
+
+Headroom bench coverage
+   The headroom bench checked the core's sources and int1's tail only, and gave each replica its source as bulk. It now checks every current-source and cascode device of core, bias_amp, int1 and int2. VDS comes from net voltages, and VDSsat from a replica driven at the device's four terminal voltages with mm_ok=0, so the replica draws no mismatch of its own. With the bulk where it sits, the core's cascodes read 113 mV at slow, not 75 mV.
+
+Operating point with both integrators
+   With int1 and int2 in one deck, gmin stepping went singular on the rhigh devices' inner nodes, and 2 of the 40 slow samples found no operating point. The headroom, stability and int2 benches allow 500 Newton steps and shunt every node with 100 TOhm (itl1=500 rshunt=1e14), and all samples converge. The shunt moves the IADC ratio by about 1e-6.
 
 Stability bench
-   Opening the bias loop at one input gate of bias_amp left the other input's path through PG and C2 closed. That path is unstable on its own above the follower's crossover, so the loop gain's phase rose from 0 to 250 degrees and the margin read 430 degrees. The bias loop is now opened at PG between bias_amp and the blocks it drives, which opens both paths at once (69 degrees).
+   Opening the bias loop at one input gate of bias_amp left the other input's path through PG and C2 closed. That path is unstable on its own above the follower's crossover, so the loop gain's phase rose from 0 to 250 degrees and the margin read 430 degrees. Both inputs now stay closed, and the loop opens at the amplifier's output.
 
 Follower loop margin, two methods
    The base follower's loop lies wholly inside core. Opened at the follower's gate, with the bias loop and the C2-to-NB capacitor closed, it has 92 to 93 degrees at 9 kHz to 23 kHz over the three corners. An impedance estimate with PG frozen gave 63 to 67 degrees at 2.2 MHz to 5.4 MHz. Both are above 45 degrees. The project's bench reports the first, the return ratio of the follower device.
@@ -37,19 +55,63 @@ Positive feedback in int1
    With VG on the output side of the folded cascode the loop was positive. VG now drives the diode side of the fold.
 
 Negative phase margin in int1
-   A long-channel second stage and fold mirror (4/8) put the output pole near 1 MHz. At 20/2 in weak inversion the margin is 82 degrees at typical.
+   A long-channel second stage and fold mirror (4/8) put the output pole near 1 MHz. MS is now 7u/5u near the sinks' current density (gm 10 uS at typical), with Rz at 7 units (180 kOhm), above 1/gm of MS, and Cc at 1.4 pF. With Rz at 51 kOhm, below 1/gm of the new MS, the margin fell to 44 degrees at fast. int1 now has 69.4 to 85.7 degrees at 0.75 MHz to 1.48 MHz, loaded by Cint1, Cff, int2's sampling capacitor and the wire loads.
 
-Fold node at slow
-   With the first cascode-bias diode the fold node sat at 0.11 V at the slow corner. A longer diode (2/12) raised it to 0.14 V.
+Fold sinks and cascodes at the corners
+   The NMOS cascodes took their gate from a 2u/12u diode, which sits in strong inversion at fast while the sinks and cascodes stay in weak inversion, so the fold nodes did not track them. The sinks had 49.2 mV to 60.1 mV over VDSsat at slow (5 of 40 samples under 50 mV) and the cascodes 8.5 mV at fast, and MC2 -2.7 mV once every device was measured. The cascode gate now comes from a replica cascode (MCB) on 20 R1 segments carrying IPTAT, so the fold nodes sit at 5 dVBE, 0.20 V at -40 C and 0.35 V at 125 C. This is PTAT like the sinks' VDSsat in weak and moderate inversion, and independent of the rhigh corner. The sinks moved to 20u/14u and MS to 7u/5u, which raises MIRROR and STAGE1 so that the cascodes keep their room at fast. The least margin is now 66.7 mV at slow over the 40 samples (int1's sinks), and 109 mV at fast on either supply (MC2).
+
+Offset of int1
+   VG - NB had a sigma of 2.7 mV at slow, mostly from the 20u/2u sinks at gm/ID near 29, and it adds straight to VBE across R2. With the sinks at 20u/14u (gm/ID 16 at slow, 8 at fast) and the input pair at 40u/4u, the headroom bench reads a sigma of 0.80 mV over the 40 slow samples, from -2.02 mV to +1.57 mV (int1_offset_mv, signed). int1 still draws seven IPTAT units.
 
 Floating sampling capacitor at time zero
    With PH1 and PH2 both low at time zero both plates of Cs floated and the operating point failed. The integrator benches start with PH1 high.
 
 VG tracking error
-   With a 2.4 pF Miller capacitor VG lagged NB by 6 mV on each V1 ramp. At 1.5 pF (unity gain near 1 MHz) the lag is ±3.7 mV at typical and 7.6 mV at fast. It averages out because V1 stays bounded.
+   With a 2.4 pF Miller capacitor VG lagged NB by 6 mV on each V1 ramp. A smaller Cc, for a unity-gain frequency near 1 MHz, halved the lag, which averages out because V1 stays bounded. These figures came from a development deck that has since been removed, and no bench repeats them.
 
 VR recovery after switch edges
    VR has a source impedance of about 0.7 MOhm, and V2 followed its disturbance 2.5 times after every switch edge. A 1 pF capacitor on VR holds it.
+
+Sign of int2's two paths
+   The check that a V1 step moves V2 the same way through Cff and through the first transfer lived in a development deck that nothing ran. benches/int2.sp now biases int2 from the front end, steps V1 by 0.1 V and prints both gains: -0.96 through Cff and -0.48 through the transfer at every locked and crossed corner. second_integrator_paths holds their ratio (0.490 to 0.502) above zero.
+
+Crossed corners
+---------------
+
+The locked corners pair each process with one supply, one temperature and one set of passives. Six other pairings are kept in corners/crossed.toml, which includes signoff/apptj.toml, and `make crossed` runs the frontend, headroom, stability, startup and int2 benches once at each of them, without mismatch samples. The frontend bench runs at -40, 27 and 125 C and the headroom bench at 1.8 V and 2.2 V at every crossing, as their rows ask. The whole-circuit bench is not part of this run.
+
+=============  =======  ======  =======  =========
+crossing       process  supply  temp     passives
+=============  =======  ======  =======  =========
+ff_1v8_125     ff       1.8 V   125 C    bcs
+ss_bcs_m40     ss       1.8 V   -40 C    bcs
+ss_bcs_125     ss       1.8 V   125 C    bcs
+ff_wcs_m40     ff       2.2 V   -40 C    wcs
+ff_wcs_125     ff       2.2 V   125 C    wcs
+tt_2v2_m40     tt       2.2 V   -40 C    typical
+=============  =======  ======  =======  =========
+
+The figures below come from the schematic, in one run of `make crossed` at this landing. The headroom column gives the least VDS - VDSsat at 1.8 V and at 2.2 V with its device, and the margins are those of the bias loop, the follower, int1 and int2.
+
+==========  ========  ==============================  =======================  =========  ========  =====
+crossing    frontend  least headroom, 1.8 V / 2.2 V   margins (deg)            step       start-up  int2
+            ratio                                                              overshoot  VCE       paths
+==========  ========  ==============================  =======================  =========  ========  =====
+ff_1v8_125  0.018 %   109.3 mV (int1 MC2) / 109.3 mV  78.9, 92.5, 69.4, 70.7   1.8 %      0.86 V    0.499
+ss_bcs_m40  0.019 %   33.9 mV (core MP_C2) / 65.4 mV  80.4, 102.8, 70.2, 77.7  2.1 %      1.34 V    0.498
+ss_bcs_125  0.019 %   9.9 mV (int2 MRP) / 114.9 mV    77.4, 92.4, 69.2, 73.0   2.6 %      1.01 V    0.500
+ff_wcs_m40  0.033 %   65.6 mV (core MC_C2) / 82.7 mV  84.8, 93.1, 84.5, 74.2   0.3 %      1.27 V    0.493
+ff_wcs_125  0.033 %   61.6 mV (int1 MC2) / 61.6 mV    88.4, 90.4, 85.0, 72.4   0.3 %      0.91 V    0.500
+tt_2v2_m40  0.025 %   75.8 mV (int1 MN2) / 75.8 mV    83.4, 96.2, 77.7, 73.1   0.5 %      1.31 V    0.502
+==========  ========  ==============================  =======================  =========  ========  =====
+
+The start-up error stays below 2e-4 % at every crossing.
+
+int1's cascodes at ff and 125 C
+   Before int1's cascode bias tracked its sinks, MC2 sat 2.7 mV below VDSsat at ff and 125 C on either supply. The PTAT cascode bias (see Integrators) gives it 109 mV, and the row headroom_fast keeps this case at the fast corner with vdd at 1.8 V and 2.2 V.
+
+PC bias at ss with bcs passives
+   At ss with bcs passives and 1.8 V, every PG unit whose cascode takes its gate from PC keeps only 33.9 mV over VDSsat at -40 C and 9.9 mV at 125 C: the core's sources, int1's fold and load sources and int2's VR source alike. The bcs rhigh raises IPTAT at the slow process, and the PC diode (6u/10u) then sits high, which leaves the main devices short while the cascodes keep 170 mV to 480 mV. In a copy of the core with the PC diode at 14u/10u, the same crossings give 66 mV and 69 mV, the core's cascodes keep 86 mV at slow, and the 40 slow samples still give 66.7 mV. The core is settled, so this change is proposed and not made. Neither crossing can be reached through `at`, so no row holds it, and it stays listed here as unmet.
 
 Comparator, clocks and level shifters
 -------------------------------------
