@@ -55,7 +55,7 @@ Positive feedback in int1
    With VG on the output side of the folded cascode the loop was positive. VG now drives the diode side of the fold.
 
 Negative phase margin in int1
-   A long-channel second stage and fold mirror (4/8) put the output pole near 1 MHz. MS is now 7u/5u near the sinks' current density (gm 10 uS at typical), with Rz at 7 units (180 kOhm), above 1/gm of MS, and Cc at 1.4 pF. With Rz at 51 kOhm, below 1/gm of the new MS, the margin fell to 44 degrees at fast. int1 now has 69.4 to 85.7 degrees at 0.75 MHz to 1.48 MHz, loaded by Cint1, Cff, int2's sampling capacitor and the wire loads.
+   A long-channel second stage and fold mirror (4/8) put the output pole near 1 MHz. MS is now 7u/5u near the sinks' current density (gm 10 uS at typical), with Rz at 7 units (180 kOhm), above 1/gm of MS, and Cc at 1.4 pF. With Rz left at 51 kOhm, below 1/gm of a 10u/4u MS, the margin fell to 44 degrees at fast. int1 now has 69.4 to 85.7 degrees at 0.75 MHz to 1.48 MHz, loaded by Cint1, Cff, int2's sampling capacitor and the wire loads.
 
 Fold sinks and cascodes at the corners
    The NMOS cascodes took their gate from a 2u/12u diode, which sits in strong inversion at fast while the sinks and cascodes stay in weak inversion, so the fold nodes did not track them. The sinks had 49.2 mV to 60.1 mV over VDSsat at slow (5 of 40 samples under 50 mV) and the cascodes 8.5 mV at fast, and MC2 -2.7 mV once every device was measured. The cascode gate now comes from a replica cascode (MCB) on 20 R1 segments carrying IPTAT, so the fold nodes sit at 5 dVBE, 0.20 V at -40 C and 0.35 V at 125 C. This is PTAT like the sinks' VDSsat in weak and moderate inversion, and independent of the rhigh corner. The sinks moved to 20u/14u and MS to 7u/5u, which raises MIRROR and STAGE1 so that the cascodes keep their room at fast. The least margin is now 66.7 mV at slow over the 40 samples (int1's sinks), and 109 mV at fast on either supply (MC2).
