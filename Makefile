@@ -8,7 +8,7 @@ export PDK := ihp-sg13g2
 
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: all netlist sensor unit signoff test clean
+.PHONY: all netlist layout sensor unit signoff test clean
 
 all: netlist
 
@@ -20,6 +20,19 @@ build/netlist/%.spice: cells/%.sch $(wildcard cells/*.sym) xschemrc
 	xschem --rcfile xschemrc -n -s -q -x -o $(@D) -N $(@F) $< > $@.log 2>&1
 	@grep -q '^\.subckt $*' $@ || { echo "netlist of $* failed, see $@.log"; exit 1; }
 
+layout: build/gds/core.gds
+
+# kit PCells (R1 segments, C_FB) for the core layout
+build/gds/core_pcells.gds: layout/pcells.py
+	@mkdir -p $(@D)
+	klayout -zz -r layout/pcells.py -rd out=$@
+
+# draw the core in Magic; a script error leaves no GDS, so make stops
+build/gds/core.gds: layout/core.tcl build/gds/core_pcells.gds
+	@rm -f $@
+	magic -dnull -noconsole -rcfile $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc layout/core.tcl > build/gds/core.log 2>&1 < /dev/null
+	@test -s $@ || { echo "layout of core failed, see build/gds/core.log"; exit 1; }
+
 # simulate the whole circuit at one corner
 sensor: netlist
 	signoff sim signoff/apptj.toml sensor --corner $(CORNER) --out build/work/sensor -j 1
@@ -28,7 +41,7 @@ unit:
 	$(PYTHON) -m pytest -q tests
 
 # run every configuration whole, then list what is still open
-signoff: netlist
+signoff: netlist layout
 	@for config in $(CONFIGS); do \
 	    echo "signoff run $$config"; \
 	    signoff run $$config || exit 1; \
@@ -36,7 +49,7 @@ signoff: netlist
 	@echo "signoff/pending:"
 	@cat signoff/pending
 
-test: netlist unit signoff
+test: netlist layout unit signoff
 
 clean:
 	rm -rf build

@@ -346,3 +346,69 @@ spiceprefix=X
 C {lab_pin.sym} 1050 20 0 1 {name=l87 lab=DB}
 C {lab_pin.sym} 1050 80 0 1 {name=l88 lab=VSS}
 T {PG, PC and NB run to both integrators} 1100 40 0 0 0.2 0.2 {}
+T {layout dummies} 0 160 0 0 0.3 0.3 {}
+T {Edge dummies of the drawn core. Every terminal sits on one rail,
+so they carry nothing and LVS drops them as shorted devices.} 0 190 0 0 0.2 0.2 {}
+C {sg13g2_pr/npn13G2.sym} 0 300 0 0 {name=QD[5:0]
+model=npn13G2
+spiceprefix=X
+Nx=1
+format="@spiceprefix@name @pinlist @model Nx=@Nx selft=0"
+}
+C {lab_pin.sym} 20 270 0 1 {name=l89 lab=VSS}
+C {lab_pin.sym} -20 300 0 0 {name=l90 lab=VSS}
+C {lab_pin.sym} 20 330 0 1 {name=l91 lab=VSS}
+C {lab_pin.sym} 20 300 0 1 {name=l92 lab=VSS}
+T {the 6 ring sites
+that QL leaves} 40 340 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 250 300 0 0 {name=MP_DUMMY[1:0]
+l=25u
+w=8u
+ng=1
+m=1
+model=sg13_hv_pmos
+spiceprefix=X
+}
+C {lab_pin.sym} 270 270 0 1 {name=l93 lab=VDD}
+C {lab_pin.sym} 230 300 0 0 {name=l94 lab=VDD}
+C {lab_pin.sym} 270 330 0 1 {name=l95 lab=VDD}
+C {lab_pin.sym} 270 300 0 1 {name=l96 lab=VDD}
+C {sg13g2_pr/sg13_hv_pmos.sym} 500 300 0 0 {name=MC_DUMMY[1:0]
+l=2u
+w=8u
+ng=1
+m=1
+model=sg13_hv_pmos
+spiceprefix=X
+}
+C {lab_pin.sym} 520 270 0 1 {name=l97 lab=VDD}
+C {lab_pin.sym} 480 300 0 0 {name=l98 lab=VDD}
+C {lab_pin.sym} 520 330 0 1 {name=l99 lab=VDD}
+C {lab_pin.sym} 520 300 0 1 {name=l100 lab=VDD}
+T {ends of the source and
+cascode strips (half units)} 290 340 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 750 300 0 0 {name=MB_DUMMY[1:0]
+l=10u
+w=2u
+ng=1
+m=1
+model=sg13_hv_pmos
+spiceprefix=X
+}
+C {lab_pin.sym} 770 270 0 1 {name=l101 lab=VDD}
+C {lab_pin.sym} 730 300 0 0 {name=l102 lab=VDD}
+C {lab_pin.sym} 770 330 0 1 {name=l103 lab=VDD}
+C {lab_pin.sym} 770 300 0 1 {name=l104 lab=VDD}
+T {ends of the beta mirror} 790 340 0 0 0.2 0.2 {}
+C {sg13g2_pr/rhigh.sym} 1000 300 0 0 {name=R_DUMMY[1:0]
+w=2e-6
+l=36e-6
+model=rhigh
+body=VSS
+spiceprefix=X
+b=0
+m=1
+}
+C {lab_pin.sym} 1000 270 0 1 {name=l105 lab=VSS}
+C {lab_pin.sym} 1000 330 0 1 {name=l106 lab=VSS}
+T {ends of R1} 1040 300 0 0 0.2 0.2 {}
