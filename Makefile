@@ -33,6 +33,10 @@ build/gds/core.gds: layout/core.tcl build/gds/core_pcells.gds
 	magic -dnull -noconsole -rcfile $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc layout/core.tcl > build/gds/core.log 2>&1 < /dev/null
 	@test -s $@ || { echo "layout of core failed, see build/gds/core.log"; exit 1; }
 
+# picture of the core layout for the docs
+doc/core_layout.png: build/gds/core.gds layout/png.py
+	klayout -zz -r layout/png.py -rd gds=build/gds/core.gds -rd out=$@
+
 # simulate the whole circuit at one corner
 sensor: netlist
 	signoff sim signoff/apptj.toml sensor --corner $(CORNER) --out build/work/sensor -j 1

@@ -397,6 +397,9 @@ for {set k 0} {$k < 6} {incr k} {
 rect metal1 47.02 35.59 51.98 35.85
 rect metal1 53.02 35.59 57.98 35.85
 rect metal1 50.02 72.15 54.98 72.41
+tag R1_1 metal1 49.0 35.59 50.0 35.85
+tag R1_3 metal1 55.0 35.59 56.0 35.85
+tag R1_2 metal1 52.0 72.15 53.0 72.41
 rect metal1 56.02 72.15 60.98 72.41
 rect metal1 [expr {$right + 0.15}] 34.97 62.0 35.27
 rect metal1 43.8 72.75 62.0 73.05
@@ -457,16 +460,17 @@ ring hvpsd hvpsc 64.5 37.5 96.5 62.0 0.5
 via 1 3 96.0 37.75
 rect metal1 62.0 37.55 64.55 37.95
 
-# C_FB: top plate to C2 through TopMetal1, bottom plate on NB
-place cmim_18p2 -19.0 44.0
-rect metal5 -0.4 49.6 [expr {$bus_nbl + 0.16}] 50.4
-via 3 5 $bus_nbl 50.0
-rect metal6 -10.8 61.0 -9.0 66.6
-rect metal5 -10.31 65.39 -9.49 66.21
-rect via5 -10.21 65.49 -9.59 66.11
-via 4 5 -9.9 65.8
-rect metal4 -10.06 65.65 [expr {$bus_c2 + 0.16}] 65.95
-via 3 4 $bus_c2 65.8
+# C_FB over the free end of the well: top plate to C2 through TopMetal1,
+# bottom plate to NB from the follower's source line
+place cmim_18p2 84.8 11.6
+rect metal6 87.7 29.0 89.5 34.5
+rect metal5 88.19 33.39 89.01 34.21
+rect via5 88.29 33.49 88.91 34.11
+via 3 5 88.6 33.8
+rect metal2 78.3 [expr {$y_nb1 - 0.12}] 86.66 [expr {$y_nb1 + 0.12}]
+via 2 4 86.5 $y_nb1
+rect metal4 86.34 30.0 86.66 $y_nb1
+via 4 5 86.5 30.0
 
 pin VSS metal1 [expr {$left - 0.15}] [expr {$bottom + 1}] [expr {$left + 0.15}] [expr {$bottom + 1.3}]
 pin NB metal3 [expr {$bus_nbl - 0.16}] [expr {$y_nb1 - 0.16}] [expr {$bus_nbl + 0.16}] [expr {$y_nb1 + 0.16}]
