@@ -133,7 +133,7 @@ set right [expr {$npn_last + 2.9}]
 set bottom [expr {$npn_y - 2.88}]
 set top [expr {$npn_y + 5 * $npn_dy + 3.33}]
 
-# buses beside the array
+# bus positions
 set bus_c1 [expr {$left - 1.1}]
 set bus_mid [expr {$left - 1.7}]
 set bus_c2 [expr {$left - 2.3}]
@@ -149,7 +149,7 @@ for {set j 0} {$j < 6} {incr j} {
         set kind [lindex $row $i]
         place npn13G2 $x0 $y0
 
-        # emitter
+        # connect the emitter
         switch $kind {
             A {via 2 4 $x0 $y0}
             B {
@@ -162,7 +162,7 @@ for {set j 0} {$j < 6} {incr j} {
             }
         }
 
-        # collector stub up to its track in the gap above
+        # run the collector up to its track in the gap above
         if {$j >= 1 && $j <= 4} {
             set yt [expr {$y0 + [dict get {A 2.0 L 2.7 B 3.4} $kind]}]
             rect metal1 [expr {$x0 - 0.15}] [expr {$y0 + 1.02}] [expr {$x0 + 0.15}] [expr {$yt + 0.16}]
@@ -170,7 +170,7 @@ for {set j 0} {$j < 6} {incr j} {
         }
     }
 
-    # base line of the row: VSS in the dummy row, NB on both sides else
+    # join the bases of the row, on VSS in the dummy row and on NB at both ends elsewhere
     set yb [expr {$y0 - 1.13}]
     if {$j == 0} {
         rect metal1 $left [expr {$yb - 0.12}] $right [expr {$yb + 0.12}]
@@ -188,19 +188,19 @@ for {set j 0} {$j < 6} {incr j} {
     }
 
     if {$j >= 1 && $j <= 4} {
-        # collector tracks in the gap above
+        # run the collector tracks out to the buses
         foreach {offset bus} [list 2.0 $bus_c1 2.7 $bus_mid 3.4 $bus_c2] {
             set yt [expr {$y0 + $offset}]
             rect metal2 [expr {$bus - 0.16}] [expr {$yt - 0.15}] [expr {$npn_last + 0.3}] [expr {$yt + 0.15}]
             via 2 3 $bus $yt
         }
 
-        # E1 line over the emitters
+        # join the QA emitters on E1
         rect metal4 [expr {$npn_x + $npn_dx - 0.3}] [expr {$y0 - 0.15}] [expr {$bus_e1 + 0.16}] [expr {$y0 + 0.15}]
         via 3 4 $bus_e1 $y0
     }
 
-    # VSS track for the QB emitters of the row above, tied to both rings
+    # tie the QB emitters of the row above to both rings
     if {$j >= 1 && $j <= 3} {
         set yv [expr {$y0 + 4.15}]
         rect metal3 $left [expr {$yv - 0.15}] $right [expr {$yv + 0.15}]
@@ -209,7 +209,7 @@ for {set j 0} {$j < 6} {incr j} {
     }
 }
 
-# top row collectors, all MID_IADC
+# join the top row's collectors on MID_IADC
 set y5 [expr {$npn_y + 5 * $npn_dy + 1.14}]
 set xs [expr {$npn_x - 1.7}]
 rect metal1 [expr {$xs - 0.16}] [expr {$y5 - 0.12}] [expr {$npn_last + 0.9}] [expr {$y5 + 0.12}]
@@ -217,7 +217,7 @@ via 1 2 $xs $y5
 rect metal2 [expr {$bus_mid - 0.16}] [expr {$y5 - 0.12}] $xs [expr {$y5 + 0.12}]
 via 2 3 $bus_mid $y5
 
-# substrate contacts on the outer rings of the kit cells
+# contact the outer substrate rings of the kit cells
 foreach {x1 y1 x2 y2} [list \
         [expr {$left - 0.25}] [expr {$bottom - 0.25}] [expr {$left + 0.25}] [expr {$top + 0.25}] \
         [expr {$right - 0.25}] [expr {$bottom - 0.25}] [expr {$right + 0.25}] [expr {$top + 0.25}] \
@@ -234,7 +234,7 @@ foreach {x1 y1 x2 y2} [list \
     rect psc $x1 $y1 $x2 $y2
 }
 
-# vertical buses beside the array
+# draw the buses beside the array
 set y_nb1 [expr {$npn_y + $npn_dy - 1.13}]
 set y_nb5 [expr {$npn_y + 5 * $npn_dy - 1.13}]
 set y_track_low [expr {$npn_y + $npn_dy + 2.7}]
@@ -245,9 +245,9 @@ rect metal3 [expr {$bus_e1 - 0.16}] [expr {$npn_y + $npn_dy - 0.16}] [expr {$bus
 rect metal3 [expr {$bus_mid - 0.16}] [expr {$y_track_low - 0.16}] [expr {$bus_mid + 0.16}] [expr {$y5 + 0.16}]
 
 # PMOS sources and cascodes
-# Nine strips, each a half source unit (8u/25u) under its half cascode
-# (8u/2u) on one diffusion, so MID_* needs no extra contact. The order is
-# common-centroid about the PC strip, with dummies on VDD at both ends.
+# Nine strips, each a half source unit (8u/25u) below its half cascode
+# (8u/2u) on one diffusion. The order is common-centroid about the PC strip,
+# with dummies on VDD at both ends.
 set pm_x0 2.0
 set pm_pitch 9.0
 set pm_use {D C1 C2 IADC PC IADC C2 C1 D}
@@ -261,7 +261,7 @@ set x1 [lindex $pm_x 1]
 set x7 [lindex $pm_x 7]
 set x8 [lindex $pm_x 8]
 
-# gates: PG under, PC over, dummies apart
+# draw the gates, PG below and PC above, with the dummies' apart
 rect poly [expr {$x1 - 0.3}] 0.34 [expr {$x7 + 8.3}] 25.34
 rect poly [expr {$x1 - 0.3}] 25.72 [expr {$x7 + 8.3}] 27.72
 foreach {a b} [list [expr {$pm_x0 - 0.5}] [expr {$pm_x0 + 8.3}] [expr {$x8 - 0.3}] [expr {$x8 + 8.5}]] {
@@ -269,7 +269,7 @@ foreach {a b} [list [expr {$pm_x0 - 0.5}] [expr {$pm_x0 + 8.3}] [expr {$x8 - 0.3
     rect poly $a 25.72 $b 27.72
 }
 
-# gate contacts in the gaps either side of the PC strip
+# contact the gates in the gaps beside the PC strip
 set g34 [expr {[lindex $pm_x 3] + 8.5}]
 set g45 [expr {[lindex $pm_x 4] + 8.5}]
 foreach g [list $g34 $g45] {
@@ -281,14 +281,14 @@ foreach g [list $g34 $g45] {
 rect metal2 [expr {$g34 - 0.16}] 7.85 [expr {$g45 + 0.16}] 8.15
 pin PG metal2 [expr {$g34 + 0.5}] 7.85 [expr {$g34 + 1.0}] 8.15
 
-# PC: the PC strip's drain to the cascode gates, and up to its track
+# tie the PC strip's drain to the cascode gates and to its track
 set xpc [expr {[lindex $pm_x 4] + 4}]
 rect metal1 [expr {$g34 - 0.15}] 27.76 [expr {$g45 + 0.15}] 28.06
 rect metal1 [expr {$xpc - 0.15}] 27.76 [expr {$xpc + 0.15}] 30.66
 via 1 2 $xpc 30.5
 tag MID_PC metal1 [expr {$xpc - 1}] 25.38 [expr {$xpc + 1}] 25.68
 
-# dummies: every terminal on VDD through a line outside the strip
+# put every dummy terminal on VDD through a line outside the strip
 foreach {gate line1 line2 xa xb} [list \
         [expr {$pm_x0 - 0.3}] 1.2 1.85 1.2 [expr {$pm_x0 + 7.98}] \
         [expr {$x8 + 8.3}] [expr {$x8 + 8.15}] [expr {$x8 + 8.8}] [expr {$x8 + 0.02}] [expr {$x8 + 8.8}]] {
@@ -299,7 +299,7 @@ foreach {gate line1 line2 xa xb} [list \
     rect metal1 $xa 27.76 $xb 28.06
 }
 
-# MID and drain tracks
+# join the halves on the MID and drain tracks
 set mid_track {C1 22.0 C2 21.2 IADC 20.4}
 set out_track {C1 29.9 IADC 29.3 C2 28.7}
 for {set k 1} {$k < 8} {incr k} {
@@ -323,12 +323,10 @@ tag MID_C1 metal2 [expr {$xm1 + 1}] 21.85 [expr {$xm1 + 2}] 22.15
 tag MID_C2 metal2 [expr {$xm1 + $pm_pitch + 1}] 21.05 [expr {$xm1 + $pm_pitch + 2}] 21.35
 tag MID_IADC metal2 [expr {$xm1 + 2 * $pm_pitch + 1}] 20.25 [expr {$xm1 + 2 * $pm_pitch + 2}] 20.55
 
-# beta mirror: dummy, DB, IADC, DB, dummy, 2u/10u each
-set bm_x {}
+# Beta mirror
+# Strips of 2u/10u in the order dummy, DB, IADC, DB, dummy
 for {set m 0} {$m < 5} {incr m} {
-    set x [expr {86.0 + 3 * $m}]
-    lappend bm_x $x
-    stack v hvpdiff hvpdc $x 0 2 {10}
+    stack v hvpdiff hvpdc [expr {86.0 + 3 * $m}] 0 2 {10}
 }
 rect poly 88.7 0.34 97.3 10.34
 rect poly 85.5 0.34 88.3 10.34
@@ -346,13 +344,13 @@ foreach {gate line1 line2 xa xb} {85.7 85.2 85.85 85.2 87.98 100.3 100.15 100.8 
     rect metal1 $xa 10.38 $xb 10.68
 }
 
-# DB down from the follower, IADC up to its track
+# bring DB down from the follower and IADC up to its track
 rect metal2 83.84 4.85 94.66 5.15
 via 2 3 84.0 5.0
 via 1 2 93.0 10.53
 rect metal2 92.85 10.37 93.15 29.45
 
-# collector clamp MC_HIGH, 2u/2u
+# add the collector clamp MC_HIGH (2u/2u)
 stack v hvpdiff hvpdc 89 14 2 {2}
 rect poly 88.4 14.34 91.3 16.34
 polycontact 88.6 14.6 16.08
@@ -361,13 +359,13 @@ via 1 3 90.0 14.15
 rect metal1 90.98 16.38 96.16 16.68
 via 1 3 96.0 16.53
 
-# VDD rails and the well tie ring
+# tie VDD and the well
 rect metal1 1.2 0 100.8 0.3
 ring hvnsd hvnsc -0.6 -2.0 103.0 32.0 1.0
 rect nwell -1.22 -2.62 103.62 32.62
 pin VDD metal1 10 -1.95 11 -1.05
 
-# output tracks
+# run the drain tracks to the clamps and the beta mirror
 rect metal2 [expr {$xm1 + 2 * $pm_pitch - 0.16}] 29.15 93.16 29.45
 rect metal2 [expr {$bus_c2 - 0.16}] 28.55 88.76 28.85
 rect metal2 [expr {$bus_c1 - 0.16}] 29.75 90.16 30.05
@@ -380,19 +378,17 @@ via 2 3 83.0 30.5
 pin IADC metal2 60 29.15 61 29.45
 pin PC metal2 60 30.35 61 30.65
 
-# C1, C2 and MID_IADC up to the array
+# take C1, C2 and MID_IADC up to the array
 rect metal3 [expr {$bus_c1 - 0.16}] 29.74 [expr {$bus_c1 + 0.16}] [expr {$y_track_high + 0.16}]
 rect metal3 [expr {$bus_c2 - 0.16}] 28.54 [expr {$bus_c2 + 0.16}] [expr {$y_track_high + 0.16}]
 rect metal3 [expr {$bus_mid - 0.16}] 20.24 [expr {$bus_mid + 0.16}] $y_track_low
 pin C1 metal3 [expr {$bus_c1 - 0.16}] 31 [expr {$bus_c1 + 0.16}] 31.5
 pin C2 metal3 [expr {$bus_c2 - 0.16}] 31 [expr {$bus_c2 + 0.16}] 31.5
 
-# R1: four rhigh segments in series between dummies on VSS
-set r_x {}
+# R1
+# Four rhigh segments in series between two dummies on VSS
 for {set k 0} {$k < 6} {incr k} {
-    set x [expr {44.0 + 3 * $k}]
-    lappend r_x $x
-    place rhigh_2x36 $x 36.0
+    place rhigh_2x36 [expr {44.0 + 3 * $k}] 36.0
 }
 rect metal1 47.02 35.59 51.98 35.85
 rect metal1 53.02 35.59 57.98 35.85
@@ -409,18 +405,21 @@ rect metal1 59.7 35.27 60.3 35.59
 rect metal1 44.7 72.41 45.3 72.75
 rect metal1 59.7 72.41 60.3 72.75
 
-# E1 from the array to the top of R1
+# join E1 to the top of R1
 via 1 2 48.0 72.28
 rect metal2 47.85 72.12 48.15 73.75
 rect metal2 [expr {$bus_e1 - 0.16}] 73.45 48.15 73.75
 via 2 3 $bus_e1 73.6
 rect metal3 [expr {$bus_e1 - 0.16}] [expr {$npn_y + $npn_dy - 0.16}] [expr {$bus_e1 + 0.16}] 73.76
 
-# NMOS: follower MF (5 x 20u/2u), MN_PC (6u/10u) and clamp MC_LOW (20u/2u)
+# NMOS devices
+# follower MF (5 x 20u/2u), MN_PC (6u/10u) and the clamp MC_LOW (20u/2u)
 set mf [stack h hvndiff hvndc 66.0 40.0 20 {2 2 2 2 2} 0.3]
 foreach span [lindex $mf 1] {
     rect poly [lindex $span 0] 39.7 [lindex $span 1] 60.85
 }
+
+# join the follower's gates on FG, sources on NB and drains on DB
 rect poly 66.34 60.25 77.86 60.85
 rect pc 66.4 60.47 77.8 60.63
 rect metal1 66.35 60.4 77.85 60.7
@@ -434,6 +433,7 @@ via 2 3 84.0 58.0
 rect metal3 83.84 5.0 84.16 58.0
 pin DB metal3 83.84 33 84.16 34
 
+# make MN_PC a diode on PC
 stack v hvndiff hvndc 80.0 40.0 6 {10}
 rect poly 79.5 40.34 86.3 50.34
 polycontact 79.7 41.0 49.68
@@ -443,7 +443,8 @@ rect metal1 82.7 37.9 83.3 40.3
 rect metal3 82.84 30.5 83.16 50.53
 via 1 3 83.0 50.53
 
-set lo [stack h hvndiff hvndc 89.85 40.0 20 {2} 0.3]
+# gate MC_LOW from C2, source on C1, drain on VDD
+stack h hvndiff hvndc 89.85 40.0 20 {2} 0.3
 rect poly 90.19 39.7 92.19 60.85
 rect poly 88.4 60.25 92.19 60.85
 rect pc 88.52 60.47 88.68 60.63
@@ -456,6 +457,7 @@ rect metal3 89.84 14.15 90.16 45.0
 rect metal3 92.22 31.5 92.54 50.0
 rect metal3 95.84 16.53 96.16 37.75
 
+# ring the NMOS devices with a substrate tie on VSS
 ring hvpsd hvpsc 64.5 37.5 96.5 62.0 0.5
 via 1 3 96.0 37.75
 rect metal1 62.0 37.55 64.55 37.95
@@ -472,11 +474,12 @@ via 2 4 86.5 $y_nb1
 rect metal4 86.34 30.0 86.66 $y_nb1
 via 4 5 86.5 30.0
 
+# label the remaining ports and E1
 pin VSS metal1 [expr {$left - 0.15}] [expr {$bottom + 1}] [expr {$left + 0.15}] [expr {$bottom + 1.3}]
 pin NB metal3 [expr {$bus_nbl - 0.16}] [expr {$y_nb1 - 0.16}] [expr {$bus_nbl + 0.16}] [expr {$y_nb1 + 0.16}]
 tag E1 metal3 [expr {$bus_e1 - 0.16}] [expr {$npn_y + $npn_dy - 0.16}] [expr {$bus_e1 + 0.16}] [expr {$npn_y + $npn_dy + 0.16}]
 
-# Write the layout
+# write the layout
 select top cell
 gds write build/gds/core.gds
 quit -noprompt
