@@ -80,3 +80,97 @@ Time-step stalls in the whole circuit
 
 Run time
    A first sensor deck with a 5 ns maximum step, first-order Gear and reltol=1e-4 took 19 s for each clock cycle, about 85 minutes for a corner. The step limit, the power-up without clock and the eased tolerances bring the cycles down to the time recorded in the README.
+
+Layout
+------
+
+The core is drawn by layout/core.tcl in Magic. `make layout` writes build/gds/core.gds, after layout/pcells.py has written the kit's KLayout PCells for R1 and C_FB into build/gds/core_pcells.gds. The kit's fixed npn13G2 cell and the PCells are read with `gds readonly true`, so their layers reach the GDS unchanged. Every other shape is painted by the script. doc/core_layout.png is made from the GDS by layout/png.py (`make doc/core_layout.png`).
+
+.. image:: core_layout.png
+
+The NPN array, R1 and the NMOS devices sit in a row above one n-well that holds every PMOS device. C_FB lies over the free end of that well.
+
+========================= ==========================================================================================================
+group                     arrangement
+========================= ==========================================================================================================
+NPN array                 6 x 6 kit cells at 5.8 um x 6.21 um, which share their substrate rings. QA (14) and QB (2) fill the inner
+                          4 x 4 with QB at the two diagonal centre sites. The ring holds the 14 QL replicas and six dummies (QD) on
+                          VSS. The outer ring is contacted to VSS.
+sources and cascodes      Nine strips, each a half source unit (8u/25u) below its half cascode (8u/2u) on one diffusion, in the order
+                          dummy, C1, C2, IADC, PC, IADC, C2, C1, dummy. The dummies (MP_DUMMY, MC_DUMMY) have every terminal on VDD.
+beta mirror               Five 2u/10u strips in the order dummy, DB, IADC, DB, dummy (MB_DUMMY on VDD).
+MC_HIGH                   2u/2u in the same well.
+R1                        Six rhigh PCells of 2 um x 36 um. The middle four are joined in series, the outer two (R_DUMMY) sit on VSS.
+MF, MN_PC, MC_LOW         MF as five 20u/2u fingers, inside a substrate ring on VSS.
+C_FB                      cmim PCell of 18.2 um x 18.2 um. The top plate reaches C2 through TopMetal1, the bottom plate NB through
+                          a via stack from the follower's source line.
+========================= ==========================================================================================================
+
+Each gap between two NPN rows carries three metal-2 tracks in the order C1, MID_IADC, C2, so C1 and C2 see the same neighbours and the same length of wire. E1 runs on metal 4 over each row's emitters, and NB on metal 1 along each row's bases to buses at both ends. The QB emitters reach VSS on metal-3 tracks tied to both sides of the substrate ring. The net names that the testbenches probe are labelled on metal: E1, MID_C1, MID_C2, MID_IADC, MID_PC and R1_1 to R1_3, besides the ten ports.
+
+The dummies are in cells/core.sch as well, with every terminal on one rail. They carry no current in the schematic, and LVS drops them as shorted devices.
+
+Results
+~~~~~~~
+
+All figures below come from `signoff run signoff/core.toml` on the extracted layout.
+
+=========================================================== ==========================================
+check                                                       result
+=========================================================== ==========================================
+DRC, kit KLayout deck                                       no violation
+LVS                                                         64 devices and 10 ports match
+area                                                        8008 um² (104.8 um x 76.4 um)
+frontend_ratio_extracted at -40, 27, 125 C, typical         0.020, 0.020, 0.022 %
+frontend_ratio_extracted at -40, 27, 125 C, slow            0.028, 0.029, 0.030 %
+frontend_ratio_extracted at -40, 27, 125 C, fast            0.015, 0.015, 0.016 %
+planted fault (QB emitter via missing)                      caught by LVS
+=========================================================== ==========================================
+
+The extracted wiring totals 484 fF. The table compares each net that had a wire-load estimate in the schematic with the extraction (`signoff extract signoff/core.toml core`), all coupling included.
+
+====== ============ ========= =====================================================================
+net    extracted    estimate  main part
+====== ============ ========= =====================================================================
+C1     62 fF        20 fF     21 fF to MID_IADC, 9 fF to IADC, 10 fF to VSS
+C2     67 fF        20 fF     21 fF to MID_IADC, 9 fF to IADC, 15 fF to VSS
+NB     57 fF        30 fF     25 fF to VSS
+E1     21 fF        10 fF     10 fF to VSS, 7 fF to NB
+PG     155 fF       50 fF     143 fF to VDD, of which about 122 fF is the source units' gate area
+PC     37 fF        30 fF     14 fF to VDD, of which about 10 fF is the cascodes' gate area
+IADC   23 fF        20 fF     9 fF each to C1 and C2
+DB     23 fF        10 fF     11 fF to VDD, of which about 5 fF is the beta mirror's gate area
+====== ============ ========= =====================================================================
+
+Failures met
+~~~~~~~~~~~~
+
+Latch-up spacing of a lone PMOS
+   A first 16u/25u PMOS from Magic's generator, with no well tie, failed LU.a (P+ Activ in the n-well farther than 20 um from an n-well tie). Every PMOS device now sits inside one well with a tie ring on VDD, and the NMOS devices inside a substrate ring on VSS.
+
+Port labels on the kit's text layer
+   The kit's npn13G2 cell carries its C, B and E names as text on layer 63/0. LVS takes only labels on a metal layer of the top cell, so every port and probed net is labelled there by the script.
+
+Top cell renamed by save
+   A `save build/gds/core` in the script renamed the top cell to its path, so sign-off found no cell core in the GDS. The script now only writes the GDS.
+
+Minimum metal area at stacked vias
+   Pads of 0.32 um square between two stacked vias failed M2.d and M3.d (0.144 um²) on the QA emitters and the VSS track ties. The pads between two vias are now 0.4 um square.
+
+Gate bars against the diffusion
+   The poly bars that join the gates of MF and MC_LOW started at the diffusion's edge and failed Gat.d (0.07 um from Activ) over each source and drain. The bars now start 0.25 um above the diffusion, and the gates run up into them.
+
+Ideal wire loads in the schematic
+   LVS refuses the cparasitic wire loads of cells/core.sch, which no layout can draw. They are removed now that the extracted netlist carries the wiring, and the core is simulated from its layout.
+
+Coupling between the collectors
+   With the C1 and C2 tracks side by side in each gap of the NPN array, on the left buses and above the PMOS strips, C1 and C2 were coupled by 36 fF. MID_IADC and IADC now run between them, which leaves 4.7 fF and puts the same load on both.
+
+Gate area counted as wiring
+   The kit's Magic extraction rules give every poly area, gates included, 87 aF/um² to the substrate or well. The MOS models carry the gate capacitance already, so the extracted netlist counts it twice: about 122 fF on PG, 18 fF on FG, 10 fF on PC and 5 fF on DB. The error lies on the safe side and is left in.
+
+Self-heating in the extracted NPNs
+   The extracted netlist lists each npn13G2 with nx=1 only, so the kit's default selft=1 applies where the schematic has selft=0. With the core's layout key in a copy of apptj.toml, the frontend, stability and start-up testbenches ran on the extracted core at typical and the headroom testbench at slow, and the front end alone runs at all three corners with the figures above. The whole-circuit testbench has not been run on the extracted core.
+
+Floating resistor bodies
+   The extraction gives each rhigh segment a body node of its own, which holds about 9 fF to VSS and connects to nothing. R1's capacitance to the substrate is therefore missing from the simulation. A 25 kOhm segment with 9 fF has its pole near 700 MHz, far above every loop of the front end.
