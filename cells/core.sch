@@ -288,64 +288,6 @@ C {lab_pin.sym} 0 -180 0 1 {name=l71 lab=E1,R1_1,R1_2,R1_3}
 C {lab_pin.sym} 0 -120 0 1 {name=l72 lab=R1_1,R1_2,R1_3,VSS}
 T {R1: 4 x 25 kOhm, 288 um2} 40 -150 0 0 0.2 0.2 {}
 
-T {wire loads} 0 -40 0 0 0.3 0.3 {}
-C {sg13g2_pr/cap_cpara.sym} 0 50 0 0 {name=CW_C1
-model=cparasitic
-C=20f
-spiceprefix=X
-}
-C {lab_pin.sym} 0 20 0 1 {name=l73 lab=C1}
-C {lab_pin.sym} 0 80 0 1 {name=l74 lab=VSS}
-C {sg13g2_pr/cap_cpara.sym} 150 50 0 0 {name=CW_C2
-model=cparasitic
-C=20f
-spiceprefix=X
-}
-C {lab_pin.sym} 150 20 0 1 {name=l75 lab=C2}
-C {lab_pin.sym} 150 80 0 1 {name=l76 lab=VSS}
-C {sg13g2_pr/cap_cpara.sym} 300 50 0 0 {name=CW_NB
-model=cparasitic
-C=30f
-spiceprefix=X
-}
-C {lab_pin.sym} 300 20 0 1 {name=l77 lab=NB}
-C {lab_pin.sym} 300 80 0 1 {name=l78 lab=VSS}
-C {sg13g2_pr/cap_cpara.sym} 450 50 0 0 {name=CW_E1
-model=cparasitic
-C=10f
-spiceprefix=X
-}
-C {lab_pin.sym} 450 20 0 1 {name=l79 lab=E1}
-C {lab_pin.sym} 450 80 0 1 {name=l80 lab=VSS}
-C {sg13g2_pr/cap_cpara.sym} 600 50 0 0 {name=CW_PG
-model=cparasitic
-C=50f
-spiceprefix=X
-}
-C {lab_pin.sym} 600 20 0 1 {name=l81 lab=PG}
-C {lab_pin.sym} 600 80 0 1 {name=l82 lab=VSS}
-C {sg13g2_pr/cap_cpara.sym} 750 50 0 0 {name=CW_PC
-model=cparasitic
-C=30f
-spiceprefix=X
-}
-C {lab_pin.sym} 750 20 0 1 {name=l83 lab=PC}
-C {lab_pin.sym} 750 80 0 1 {name=l84 lab=VSS}
-C {sg13g2_pr/cap_cpara.sym} 900 50 0 0 {name=CW_IADC
-model=cparasitic
-C=20f
-spiceprefix=X
-}
-C {lab_pin.sym} 900 20 0 1 {name=l85 lab=IADC}
-C {lab_pin.sym} 900 80 0 1 {name=l86 lab=VSS}
-C {sg13g2_pr/cap_cpara.sym} 1050 50 0 0 {name=CW_DB
-model=cparasitic
-C=10f
-spiceprefix=X
-}
-C {lab_pin.sym} 1050 20 0 1 {name=l87 lab=DB}
-C {lab_pin.sym} 1050 80 0 1 {name=l88 lab=VSS}
-T {PG, PC and NB run to both integrators} 1100 40 0 0 0.2 0.2 {}
 T {layout dummies} 0 160 0 0 0.3 0.3 {}
 T {Edge dummies of the drawn core. Every terminal sits on one rail,
 so they carry nothing and LVS drops them as shorted devices.} 0 190 0 0 0.2 0.2 {}
