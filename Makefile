@@ -10,7 +10,7 @@ CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 CROSSED := ff_1v8_125,ss_bcs_m40,ss_bcs_125,ff_wcs_m40,ff_wcs_125,tt_2v2_m40
 CROSSED_BENCHES := frontend headroom stability startup int2
 
-.PHONY: all netlist sensor unit signoff test crossed clean
+.PHONY: all netlist layout sensor unit signoff test crossed clean
 
 all: netlist
 
@@ -21,6 +21,23 @@ build/netlist/%.spice: cells/%.sch $(wildcard cells/*.sym) xschemrc
 	@mkdir -p $(@D)
 	xschem --rcfile xschemrc -n -s -q -x -o $(@D) -N $(@F) $< > $@.log 2>&1
 	@grep -q '^\.subckt $*' $@ || { echo "netlist of $* failed, see $@.log"; exit 1; }
+
+layout: build/gds/core.gds
+
+# kit PCells (R1 segments, C_FB) for the core layout
+build/gds/core_pcells.gds: layout/pcells.py
+	@mkdir -p $(@D)
+	klayout -zz -r layout/pcells.py -rd out=$@
+
+# draw the core in Magic; a script error leaves no GDS, so make stops
+build/gds/core.gds: layout/core.tcl build/gds/core_pcells.gds
+	@rm -f $@
+	magic -dnull -noconsole -rcfile $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc layout/core.tcl > build/gds/core.log 2>&1 < /dev/null
+	@test -s $@ || { echo "layout of core failed, see build/gds/core.log"; exit 1; }
+
+# picture of the core layout for the docs
+doc/core_layout.png: build/gds/core.gds layout/png.py
+	klayout -zz -r layout/png.py -rd gds=build/gds/core.gds -rd out=$@
 
 # simulate the whole circuit at one corner
 sensor: netlist
@@ -34,7 +51,7 @@ unit:
 	$(PYTHON) -m pytest -q tests
 
 # run every configuration whole, then list what is still open
-signoff: netlist
+signoff: netlist layout
 	@for config in $(CONFIGS); do \
 	    echo "signoff run $$config"; \
 	    signoff run $$config || exit 1; \
@@ -42,7 +59,7 @@ signoff: netlist
 	@echo "signoff/pending:"
 	@cat signoff/pending
 
-test: netlist unit signoff
+test: netlist layout unit signoff
 
 clean:
 	rm -rf build

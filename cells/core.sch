@@ -288,61 +288,69 @@ C {lab_pin.sym} 0 -180 0 1 {name=l71 lab=E1,R1_1,R1_2,R1_3}
 C {lab_pin.sym} 0 -120 0 1 {name=l72 lab=R1_1,R1_2,R1_3,VSS}
 T {R1: 4 x 25 kOhm, 288 um2} 40 -150 0 0 0.2 0.2 {}
 
-T {wire loads} 0 -40 0 0 0.3 0.3 {}
-C {sg13g2_pr/cap_cpara.sym} 0 50 0 0 {name=CW_C1
-model=cparasitic
-C=20f
+T {layout dummies} 0 160 0 0 0.3 0.3 {}
+T {Edge dummies of the drawn core. Every terminal sits on one rail,
+so they carry nothing and LVS drops them as shorted devices.} 0 190 0 0 0.2 0.2 {}
+C {sg13g2_pr/npn13G2.sym} 0 300 0 0 {name=QD[5:0]
+model=npn13G2
+spiceprefix=X
+Nx=1
+format="@spiceprefix@name @pinlist @model Nx=@Nx selft=0"
+}
+C {lab_pin.sym} 20 270 0 1 {name=l89 lab=VSS}
+C {lab_pin.sym} -20 300 0 0 {name=l90 lab=VSS}
+C {lab_pin.sym} 20 330 0 1 {name=l91 lab=VSS}
+C {lab_pin.sym} 20 300 0 1 {name=l92 lab=VSS}
+T {the 6 ring sites
+that QL leaves} 40 340 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 250 300 0 0 {name=MP_DUMMY[1:0]
+l=25u
+w=8u
+ng=1
+m=1
+model=sg13_hv_pmos
 spiceprefix=X
 }
-C {lab_pin.sym} 0 20 0 1 {name=l73 lab=C1}
-C {lab_pin.sym} 0 80 0 1 {name=l74 lab=VSS}
-C {sg13g2_pr/cap_cpara.sym} 150 50 0 0 {name=CW_C2
-model=cparasitic
-C=20f
+C {lab_pin.sym} 270 270 0 1 {name=l93 lab=VDD}
+C {lab_pin.sym} 230 300 0 0 {name=l94 lab=VDD}
+C {lab_pin.sym} 270 330 0 1 {name=l95 lab=VDD}
+C {lab_pin.sym} 270 300 0 1 {name=l96 lab=VDD}
+C {sg13g2_pr/sg13_hv_pmos.sym} 500 300 0 0 {name=MC_DUMMY[1:0]
+l=2u
+w=8u
+ng=1
+m=1
+model=sg13_hv_pmos
 spiceprefix=X
 }
-C {lab_pin.sym} 150 20 0 1 {name=l75 lab=C2}
-C {lab_pin.sym} 150 80 0 1 {name=l76 lab=VSS}
-C {sg13g2_pr/cap_cpara.sym} 300 50 0 0 {name=CW_NB
-model=cparasitic
-C=30f
+C {lab_pin.sym} 520 270 0 1 {name=l97 lab=VDD}
+C {lab_pin.sym} 480 300 0 0 {name=l98 lab=VDD}
+C {lab_pin.sym} 520 330 0 1 {name=l99 lab=VDD}
+C {lab_pin.sym} 520 300 0 1 {name=l100 lab=VDD}
+T {ends of the source and
+cascode strips (half units)} 290 340 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 750 300 0 0 {name=MB_DUMMY[1:0]
+l=10u
+w=2u
+ng=1
+m=1
+model=sg13_hv_pmos
 spiceprefix=X
 }
-C {lab_pin.sym} 300 20 0 1 {name=l77 lab=NB}
-C {lab_pin.sym} 300 80 0 1 {name=l78 lab=VSS}
-C {sg13g2_pr/cap_cpara.sym} 450 50 0 0 {name=CW_E1
-model=cparasitic
-C=10f
+C {lab_pin.sym} 770 270 0 1 {name=l101 lab=VDD}
+C {lab_pin.sym} 730 300 0 0 {name=l102 lab=VDD}
+C {lab_pin.sym} 770 330 0 1 {name=l103 lab=VDD}
+C {lab_pin.sym} 770 300 0 1 {name=l104 lab=VDD}
+T {ends of the beta mirror} 790 340 0 0 0.2 0.2 {}
+C {sg13g2_pr/rhigh.sym} 1000 300 0 0 {name=R_DUMMY[1:0]
+w=2e-6
+l=36e-6
+model=rhigh
+body=VSS
 spiceprefix=X
+b=0
+m=1
 }
-C {lab_pin.sym} 450 20 0 1 {name=l79 lab=E1}
-C {lab_pin.sym} 450 80 0 1 {name=l80 lab=VSS}
-C {sg13g2_pr/cap_cpara.sym} 600 50 0 0 {name=CW_PG
-model=cparasitic
-C=50f
-spiceprefix=X
-}
-C {lab_pin.sym} 600 20 0 1 {name=l81 lab=PG}
-C {lab_pin.sym} 600 80 0 1 {name=l82 lab=VSS}
-C {sg13g2_pr/cap_cpara.sym} 750 50 0 0 {name=CW_PC
-model=cparasitic
-C=30f
-spiceprefix=X
-}
-C {lab_pin.sym} 750 20 0 1 {name=l83 lab=PC}
-C {lab_pin.sym} 750 80 0 1 {name=l84 lab=VSS}
-C {sg13g2_pr/cap_cpara.sym} 900 50 0 0 {name=CW_IADC
-model=cparasitic
-C=20f
-spiceprefix=X
-}
-C {lab_pin.sym} 900 20 0 1 {name=l85 lab=IADC}
-C {lab_pin.sym} 900 80 0 1 {name=l86 lab=VSS}
-C {sg13g2_pr/cap_cpara.sym} 1050 50 0 0 {name=CW_DB
-model=cparasitic
-C=10f
-spiceprefix=X
-}
-C {lab_pin.sym} 1050 20 0 1 {name=l87 lab=DB}
-C {lab_pin.sym} 1050 80 0 1 {name=l88 lab=VSS}
-T {PG, PC and NB run to both integrators} 1100 40 0 0 0.2 0.2 {}
+C {lab_pin.sym} 1000 270 0 1 {name=l105 lab=VSS}
+C {lab_pin.sym} 1000 330 0 1 {name=l106 lab=VSS}
+T {ends of R1} 1040 300 0 0 0.2 0.2 {}
