@@ -17,7 +17,7 @@ vph2 ph2 0 0
 * the current into VG with BS high, and the current through the ammeter into
 * the dumper with BS low.
 evg vg 0 nb 0 1
-xcore vdd 0 pg pc nb c1 c2 db iadc_core c2 core
+xcore vdd 0 pg pc nb c1 c2 db iadc_core c2 r1n core
 viadc iadc_core iadc 0
 xamp vdd 0 pg c1 c2 pg bias_amp
 xstart vdd 0 pg startup
@@ -27,8 +27,8 @@ xdac vdd 0 iadc bs vg dac
 xint1 vdd 0 pg pc nb vg1 v1 rst int1
 xint2 vdd 0 pg pc v1 vr v2 ph1 ph2 rst int2
 
-* known current into R1, zero while the front end runs
-ir1 0 xcore.e1 0
+* ammeter under R1, whose current is dVBE/R1 of this sample's own segments
+vr1 r1n 0 0
 
 * Replica of one device at its terminals' voltages, bulk included, for its
 * VDSsat. The replica draws no mismatch of its own (mm_ok=0).
@@ -100,6 +100,7 @@ if v(xcore.e1) < 0.01
 end
 set iadc_vg = $&i(evg)
 set dvbe_vg = $&v(xcore.e1)
+set ir1_vg = $&i(vr1)
 let offset_mv = (v(vg1) - v(nb))*1e3
 set int1_offset = $&offset_mv
 
@@ -136,6 +137,7 @@ if v(xcore.e1) < 0.01
 end
 set iadc_dump = $&i(viadc)
 set dvbe_dump = $&v(xcore.e1)
+set ir1_dump = $&i(vr1)
 let least = $least_high
 foreach device $pmos
   let margin = abs(v(xh_{$device}.dr) - v(xh_{$device}.sr)) - @n.xh_{$device}.xm.nsg13_hv_pmos[vdss]
@@ -154,18 +156,10 @@ end
 set least_both = $&least
 echo "least margin in either state at $least_device"
 
-* Measure this sample's R1 with the IP unpowered: its own four segments carry
-* the measured IADC, so they sit at the operating voltage
-alter vdd dc = 0
-alter vrst dc = 0
-alter vph1 dc = 0
-alter ir1 dc = $iadc_vg
-op
-let r1 = v(xcore.e1)/$iadc_vg
-
-* IADC against dVBE/R1 in either DAC state
-let error_vg = abs($iadc_vg*r1/$dvbe_vg - 1)
-let error_dump = abs($iadc_dump*r1/$dvbe_dump - 1)
+* IADC against dVBE/R1, R1's own current, in either DAC state
+let error_vg = abs($iadc_vg/$ir1_vg - 1)
+let error_dump = abs($iadc_dump/$ir1_dump - 1)
+let r1 = $dvbe_vg/$ir1_vg
 let iadc_error_pct = 100*max(error_vg, error_dump)
 let margin_mv = $least_both*1e3
 let int1_offset_mv = $int1_offset

@@ -31,7 +31,7 @@ vdd vdd 0 {vdd}
 vbs bs 0 {vdd}
 vrst rst 0 {vdd}
 vvg vg 0 0.6
-xcore vdd 0 pg pc nb c1 c2 db iadc c2 core
+xcore vdd 0 pg pc nb c1 c2 db iadc c2 0 core
 xamp vdd 0 pg c1 c2 pg bias_amp
 xstart vdd 0 pg startup
 xdac vdd 0 iadc bs vg dac

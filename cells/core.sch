@@ -19,6 +19,7 @@ C {iopin.sym} -400 -560 0 1 {name=p7 lab=C2}
 C {iopin.sym} -400 -520 0 1 {name=p8 lab=DB}
 C {opin.sym} -300 -480 0 0 {name=p9 lab=IADC}
 C {ipin.sym} -400 -440 0 0 {name=p10 lab=FG}
+C {iopin.sym} -400 -400 0 1 {name=p11 lab=R1N}
 
 T {cascoded sources} 0 -880 0 0 0.3 0.3 {}
 C {sg13g2_pr/sg13_hv_pmos.sym} 0 -800 0 0 {name=MP_C1
@@ -134,7 +135,7 @@ its VSG rises with the cascodes' own, which keeps
 them conducting (no latch with C1 at VSS).} 790 -700 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_nmos.sym} 750 -500 0 0 {name=MN_PC
 l=10u
-w=6u
+w=14u
 ng=1
 m=1
 model=sg13_hv_nmos
@@ -144,8 +145,9 @@ C {lab_pin.sym} 770 -530 0 1 {name=l33 lab=PC}
 C {lab_pin.sym} 730 -500 0 0 {name=l34 lab=PC}
 C {lab_pin.sym} 770 -470 0 1 {name=l35 lab=VSS}
 C {lab_pin.sym} 770 -500 0 1 {name=l36 lab=VSS}
-T {6u/10u: PC 0.70 V at slow, main and cascode
-93 mV and 113 mV above VDSsat} 790 -520 0 0 0.2 0.2 {}
+T {14u/10u, drawn as two 7u fingers: at 6u the PG
+sources fell to 10 mV above VDSsat at ss with bcs
+passives; now 66 mV there and 86 mV at slow} 790 -520 0 0 0.2 0.2 {}
 
 T {beta mirror} 1000 -880 0 0 0.3 0.3 {}
 C {sg13g2_pr/sg13_hv_pmos.sym} 1000 -800 0 0 {name=MB_DIODE[1:0]
@@ -285,8 +287,10 @@ b=0
 m=1
 }
 C {lab_pin.sym} 0 -180 0 1 {name=l71 lab=E1,R1_1,R1_2,R1_3}
-C {lab_pin.sym} 0 -120 0 1 {name=l72 lab=R1_1,R1_2,R1_3,VSS}
-T {R1: 4 x 25 kOhm, 288 um2} 40 -150 0 0 0.2 0.2 {}
+C {lab_pin.sym} 0 -120 0 1 {name=l72 lab=R1_1,R1_2,R1_3,R1N}
+T {R1: 4 x 25 kOhm, 288 um2. Its low end is port
+R1N, joined to VSS above, so a bench can read
+R1's own current} 40 -150 0 0 0.2 0.2 {}
 
 T {layout dummies} 0 160 0 0 0.3 0.3 {}
 T {Edge dummies of the drawn core. Every terminal sits on one rail,

@@ -21,6 +21,7 @@ L 4 80 40 100 40 {}
 L 4 80 60 100 60 {}
 L 4 80 80 100 80 {}
 L 4 -100 40 -80 40 {}
+L 4 -100 60 -80 60 {}
 B 5 -102.5 -102.5 -97.5 -97.5 {name=VDD dir=inout}
 B 5 -102.5 97.5 -97.5 102.5 {name=VSS dir=inout}
 B 5 -102.5 -42.5 -97.5 -37.5 {name=PG dir=in}
@@ -31,6 +32,7 @@ B 5 97.5 37.5 102.5 42.5 {name=C2 dir=inout}
 B 5 97.5 57.5 102.5 62.5 {name=DB dir=inout}
 B 5 97.5 77.5 102.5 82.5 {name=IADC dir=out}
 B 5 -102.5 37.5 -97.5 42.5 {name=FG dir=in}
+B 5 -102.5 57.5 -97.5 62.5 {name=R1N dir=inout}
 T {@symname} -30 -140 0 0 0.3 0.3 {}
 T {@name} 60 -140 0 0 0.2 0.2 {}
 T {VDD} -75 -107 0 0 0.2 0.2 {}
@@ -43,3 +45,4 @@ T {C2} 55 33 0 0 0.2 0.2 {}
 T {DB} 55 53 0 0 0.2 0.2 {}
 T {IADC} 45 73 0 0 0.2 0.2 {}
 T {FG} -75 33 0 0 0.2 0.2 {}
+T {R1N} -75 53 0 0 0.2 0.2 {}

@@ -386,7 +386,8 @@ pin C1 metal3 [expr {$bus_c1 - 0.16}] 31 [expr {$bus_c1 + 0.16}] 31.5
 pin C2 metal3 [expr {$bus_c2 - 0.16}] 31 [expr {$bus_c2 + 0.16}] 31.5
 
 # R1
-# Four rhigh segments in series between two dummies on VSS
+# Four rhigh segments in series between two dummies on VSS, the low end on
+# its own port R1N
 for {set k 0} {$k < 6} {incr k} {
     place rhigh_2x36 [expr {44.0 + 3 * $k}] 36.0
 }
@@ -396,7 +397,8 @@ rect metal1 50.02 72.15 54.98 72.41
 tag R1_1 metal1 49.0 35.59 50.0 35.85
 tag R1_3 metal1 55.0 35.59 56.0 35.85
 tag R1_2 metal1 52.0 72.15 53.0 72.41
-rect metal1 56.02 72.15 60.98 72.41
+rect metal1 56.02 72.15 57.98 72.41
+pin R1N metal1 56.5 72.15 57.5 72.41
 rect metal1 [expr {$right + 0.15}] 34.97 62.0 35.27
 rect metal1 43.8 72.75 62.0 73.05
 rect metal1 61.7 34.97 62.0 73.05
@@ -413,7 +415,7 @@ via 2 3 $bus_e1 73.6
 rect metal3 [expr {$bus_e1 - 0.16}] [expr {$npn_y + $npn_dy - 0.16}] [expr {$bus_e1 + 0.16}] 73.76
 
 # NMOS devices
-# follower MF (5 x 20u/2u), MN_PC (6u/10u) and the clamp MC_LOW (20u/2u)
+# follower MF (5 x 20u/2u), MN_PC (2 x 7u/10u) and the clamp MC_LOW (20u/2u)
 set mf [stack h hvndiff hvndc 66.0 40.0 20 {2 2 2 2 2} 0.3]
 foreach span [lindex $mf 1] {
     rect poly [lindex $span 0] 39.7 [lindex $span 1] 60.85
@@ -433,13 +435,16 @@ via 2 3 84.0 58.0
 rect metal3 83.84 5.0 84.16 58.0
 pin DB metal3 83.84 33 84.16 34
 
-# make MN_PC a diode on PC
-stack v hvndiff hvndc 80.0 40.0 6 {10}
-rect poly 79.5 40.34 86.3 50.34
+# make MN_PC a diode on PC, its drain between the two fingers
+stack v hvndiff hvndc 80.0 40.0 7 {10 10}
+rect poly 79.5 40.34 87.3 50.34
+rect poly 79.5 50.72 87.3 60.72
 polycontact 79.7 41.0 49.68
-rect metal1 79.55 49.7 79.85 50.68
-rect metal1 79.55 50.38 85.98 50.68
+polycontact 79.7 51.38 60.06
+rect metal1 79.55 49.7 79.85 60.1
+rect metal1 79.55 50.38 86.98 50.68
 rect metal1 82.7 37.9 83.3 40.3
+rect metal1 82.7 60.76 83.3 61.8
 rect metal3 82.84 30.5 83.16 50.53
 via 1 3 83.0 50.53
 
