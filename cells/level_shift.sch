@@ -4,49 +4,17 @@ K {}
 V {}
 S {}
 E {}
-T {CLK up-shifter} -40 -620 0 0 0.3 0.3 {}
-T {RST up-shifter} -40 -280 0 0 0.3 0.3 {}
-T {BS down-shifter on VDDD} -40 60 0 0 0.3 0.3 {}
-T {0.6/0.45 inverter on VDDD,
-strong enough at 1.08 V, ss} 110 -540 0 0 0.15 0.15 {}
-T {0.3/0.45, input complement} 110 -410 0 0 0.15 0.15 {}
-T {0.3/3 weak cross pair,
-about 2 uA against M3 at slow} 510 -560 0 0 0.15 0.15 {}
-T {1/0.45 pull-down, 15x M5
-with 1.08 V gate at ss -40 C} 510 -410 0 0 0.15 0.15 {}
-T {0.3/3, mirror of M5} 910 -560 0 0 0.15 0.15 {}
-T {1/0.45, mirror of M3} 910 -410 0 0 0.15 0.15 {}
-T {1.2/0.45 CLK driver,
-clockgen and wire load} 1310 -540 0 0 0.15 0.15 {}
-T {0.6/0.45 CLK driver} 1310 -410 0 0 0.15 0.15 {}
-T {0.6/0.45, as M1} 110 -200 0 0 0.15 0.15 {}
-T {0.3/0.45, as M2} 110 -70 0 0 0.15 0.15 {}
-T {0.3/3, as M5} 510 -220 0 0 0.15 0.15 {}
-T {1/0.45, as M3} 510 -70 0 0 0.15 0.15 {}
-T {0.3/3, as M6} 910 -220 0 0 0.15 0.15 {}
-T {1/0.45, as M4} 910 -70 0 0 0.15 0.15 {}
-T {1.2/0.45 RST driver,
-integrator switches} 1310 -200 0 0 0.15 0.15 {}
-T {0.6/0.45 RST driver} 1310 -70 0 0 0.15 0.15 {}
-T {0.6/0.45 on VDDD, gate takes
-BS at VDD level, off above VDDD} 110 140 0 0 0.15 0.15 {}
-T {0.3/0.45} 110 270 0 0 0.15 0.15 {}
-T {0.6/0.45, BSL never above VDDD} 510 140 0 0 0.15 0.15 {}
-T {0.3/0.45, drives one
-sg13g2_inv_1 and wire} 510 270 0 0 0.15 0.15 {}
-T {estimated wire to clockgen} 1310 -330 0 0 0.15 0.15 {}
-T {estimated wire to int1 and int2} 1310 10 0 0 0.15 0.15 {}
-T {estimated wire to the decimator} 910 330 0 0 0.15 0.15 {}
-C {ipin.sym} -400 -500 0 0 {name=p4 lab=CLKL}
-C {ipin.sym} -400 -460 0 0 {name=p5 lab=RSTL}
-C {ipin.sym} -400 -420 0 0 {name=p6 lab=BS}
-C {iopin.sym} -400 -620 2 0 {name=p1 lab=VDD}
-C {iopin.sym} -400 -580 2 0 {name=p2 lab=VDDD}
-C {iopin.sym} -400 -540 2 0 {name=p3 lab=VSS}
-C {opin.sym} -300 -500 0 0 {name=p7 lab=CLK}
-C {opin.sym} -300 -460 0 0 {name=p8 lab=RST}
-C {opin.sym} -300 -420 0 0 {name=p9 lab=BSL}
-C {sg13g2_pr/sg13_hv_pmos.sym} 0 -520 0 0 {name=M1
+C {ipin.sym} -400 -900 0 0 {name=pCLKL lab=CLKL}
+C {ipin.sym} -400 -860 0 0 {name=pRSTL lab=RSTL}
+C {ipin.sym} -400 -820 0 0 {name=pBS lab=BS}
+C {iopin.sym} -400 -780 2 0 {name=pVDD lab=VDD}
+C {iopin.sym} -400 -740 2 0 {name=pVDDD lab=VDDD}
+C {iopin.sym} -400 -700 2 0 {name=pVSS lab=VSS}
+C {opin.sym} -300 -900 0 0 {name=pCLK lab=CLK}
+C {opin.sym} -300 -860 0 0 {name=pRST lab=RST}
+C {opin.sym} -300 -820 0 0 {name=pBSL lab=BSL}
+T {CLK up to VDD} -40 -900 0 0 0.3 0.3 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 0 -800 0 0 {name=M1
 l=0.45u
 w=0.6u
 ng=1
@@ -54,11 +22,12 @@ m=1
 model=sg13_hv_pmos
 spiceprefix=X
 }
-C {lab_pin.sym} -20 -520 0 0 {name=l1 sig_type=std_logic lab=CLKL}
-C {lab_pin.sym} 20 -550 2 0 {name=l2 sig_type=std_logic lab=VDDD}
-C {lab_pin.sym} 20 -490 2 0 {name=l3 sig_type=std_logic lab=CLKL_N}
-C {lab_pin.sym} 20 -520 2 0 {name=l4 sig_type=std_logic lab=VDDD}
-C {sg13g2_pr/sg13_hv_nmos.sym} 0 -400 0 0 {name=M2
+C {lab_pin.sym} -20 -800 0 0 {name=l1 sig_type=std_logic lab=CLKL}
+C {lab_pin.sym} 20 -830 2 0 {name=l2 sig_type=std_logic lab=VDDD}
+C {lab_pin.sym} 20 -770 2 0 {name=l3 sig_type=std_logic lab=CLKL_N}
+C {lab_pin.sym} 20 -800 2 0 {name=l4 sig_type=std_logic lab=VDDD}
+T {0.6/0.45 VDDD inverter} 110 -820 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 400 -800 0 0 {name=M2
 l=0.45u
 w=0.3u
 ng=1
@@ -66,23 +35,12 @@ m=1
 model=sg13_hv_nmos
 spiceprefix=X
 }
-C {lab_pin.sym} -20 -400 0 0 {name=l5 sig_type=std_logic lab=CLKL}
-C {lab_pin.sym} 20 -430 2 0 {name=l6 sig_type=std_logic lab=CLKL_N}
-C {lab_pin.sym} 20 -370 2 0 {name=l7 sig_type=std_logic lab=VSS}
-C {lab_pin.sym} 20 -400 2 0 {name=l8 sig_type=std_logic lab=VSS}
-C {sg13g2_pr/sg13_hv_pmos.sym} 400 -540 0 0 {name=M5
-l=3u
-w=0.3u
-ng=1
-m=1
-model=sg13_hv_pmos
-spiceprefix=X
-}
-C {lab_pin.sym} 380 -540 0 0 {name=l9 sig_type=std_logic lab=CLK_UP}
-C {lab_pin.sym} 420 -570 2 0 {name=l10 sig_type=std_logic lab=VDD}
-C {lab_pin.sym} 420 -510 2 0 {name=l11 sig_type=std_logic lab=CLK_UP_N}
-C {lab_pin.sym} 420 -540 2 0 {name=l12 sig_type=std_logic lab=VDD}
-C {sg13g2_pr/sg13_hv_nmos.sym} 400 -400 0 0 {name=M3
+C {lab_pin.sym} 380 -800 0 0 {name=l5 sig_type=std_logic lab=CLKL}
+C {lab_pin.sym} 420 -830 2 0 {name=l6 sig_type=std_logic lab=CLKL_N}
+C {lab_pin.sym} 420 -770 2 0 {name=l7 sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 420 -800 2 0 {name=l8 sig_type=std_logic lab=VSS}
+T {0.3/0.45} 510 -820 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 800 -800 0 0 {name=M3
 l=0.45u
 w=1u
 ng=1
@@ -90,23 +48,13 @@ m=1
 model=sg13_hv_nmos
 spiceprefix=X
 }
-C {lab_pin.sym} 380 -400 0 0 {name=l13 sig_type=std_logic lab=CLKL}
-C {lab_pin.sym} 420 -430 2 0 {name=l14 sig_type=std_logic lab=CLK_UP_N}
-C {lab_pin.sym} 420 -370 2 0 {name=l15 sig_type=std_logic lab=VSS}
-C {lab_pin.sym} 420 -400 2 0 {name=l16 sig_type=std_logic lab=VSS}
-C {sg13g2_pr/sg13_hv_pmos.sym} 800 -540 0 0 {name=M6
-l=3u
-w=0.3u
-ng=1
-m=1
-model=sg13_hv_pmos
-spiceprefix=X
-}
-C {lab_pin.sym} 780 -540 0 0 {name=l17 sig_type=std_logic lab=CLK_UP_N}
-C {lab_pin.sym} 820 -570 2 0 {name=l18 sig_type=std_logic lab=VDD}
-C {lab_pin.sym} 820 -510 2 0 {name=l19 sig_type=std_logic lab=CLK_UP}
-C {lab_pin.sym} 820 -540 2 0 {name=l20 sig_type=std_logic lab=VDD}
-C {sg13g2_pr/sg13_hv_nmos.sym} 800 -400 0 0 {name=M4
+C {lab_pin.sym} 780 -800 0 0 {name=l9 sig_type=std_logic lab=CLKL}
+C {lab_pin.sym} 820 -830 2 0 {name=l10 sig_type=std_logic lab=CLK_UP_N}
+C {lab_pin.sym} 820 -770 2 0 {name=l11 sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 820 -800 2 0 {name=l12 sig_type=std_logic lab=VSS}
+T {1/0.45 pull-down, beats
+the 0.3/1 load at 1.08 V} 910 -820 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 1200 -800 0 0 {name=M4
 l=0.45u
 w=1u
 ng=1
@@ -114,11 +62,40 @@ m=1
 model=sg13_hv_nmos
 spiceprefix=X
 }
-C {lab_pin.sym} 780 -400 0 0 {name=l21 sig_type=std_logic lab=CLKL_N}
-C {lab_pin.sym} 820 -430 2 0 {name=l22 sig_type=std_logic lab=CLK_UP}
-C {lab_pin.sym} 820 -370 2 0 {name=l23 sig_type=std_logic lab=VSS}
-C {lab_pin.sym} 820 -400 2 0 {name=l24 sig_type=std_logic lab=VSS}
-C {sg13g2_pr/sg13_hv_pmos.sym} 1200 -520 0 0 {name=M7
+C {lab_pin.sym} 1180 -800 0 0 {name=l13 sig_type=std_logic lab=CLKL_N}
+C {lab_pin.sym} 1220 -830 2 0 {name=l14 sig_type=std_logic lab=CLK_UP}
+C {lab_pin.sym} 1220 -770 2 0 {name=l15 sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 1220 -800 2 0 {name=l16 sig_type=std_logic lab=VSS}
+T {1/0.45} 1310 -820 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 0 -620 0 0 {name=M5
+l=1u
+w=0.3u
+ng=1
+m=1
+model=sg13_hv_pmos
+spiceprefix=X
+}
+C {lab_pin.sym} -20 -620 0 0 {name=l17 sig_type=std_logic lab=CLK_UP}
+C {lab_pin.sym} 20 -650 2 0 {name=l18 sig_type=std_logic lab=VDD}
+C {lab_pin.sym} 20 -590 2 0 {name=l19 sig_type=std_logic lab=CLK_UP_N}
+C {lab_pin.sym} 20 -620 2 0 {name=l20 sig_type=std_logic lab=VDD}
+T {0.3/1 cross-coupled load: a longer gate
+couples the other side's fall into this
+node while neither side drives it} 110 -640 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 400 -620 0 0 {name=M6
+l=1u
+w=0.3u
+ng=1
+m=1
+model=sg13_hv_pmos
+spiceprefix=X
+}
+C {lab_pin.sym} 380 -620 0 0 {name=l21 sig_type=std_logic lab=CLK_UP_N}
+C {lab_pin.sym} 420 -650 2 0 {name=l22 sig_type=std_logic lab=VDD}
+C {lab_pin.sym} 420 -590 2 0 {name=l23 sig_type=std_logic lab=CLK_UP}
+C {lab_pin.sym} 420 -620 2 0 {name=l24 sig_type=std_logic lab=VDD}
+T {0.3/1} 510 -640 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 800 -620 0 0 {name=M7
 l=0.45u
 w=1.2u
 ng=1
@@ -126,11 +103,12 @@ m=1
 model=sg13_hv_pmos
 spiceprefix=X
 }
-C {lab_pin.sym} 1180 -520 0 0 {name=l25 sig_type=std_logic lab=CLK_UP_N}
-C {lab_pin.sym} 1220 -550 2 0 {name=l26 sig_type=std_logic lab=VDD}
-C {lab_pin.sym} 1220 -490 2 0 {name=l27 sig_type=std_logic lab=CLK}
-C {lab_pin.sym} 1220 -520 2 0 {name=l28 sig_type=std_logic lab=VDD}
-C {sg13g2_pr/sg13_hv_nmos.sym} 1200 -400 0 0 {name=M8
+C {lab_pin.sym} 780 -620 0 0 {name=l25 sig_type=std_logic lab=CLK_UP_N}
+C {lab_pin.sym} 820 -650 2 0 {name=l26 sig_type=std_logic lab=VDD}
+C {lab_pin.sym} 820 -590 2 0 {name=l27 sig_type=std_logic lab=CLK}
+C {lab_pin.sym} 820 -620 2 0 {name=l28 sig_type=std_logic lab=VDD}
+T {1.2/0.45 CLK driver} 910 -640 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 1200 -620 0 0 {name=M8
 l=0.45u
 w=0.6u
 ng=1
@@ -138,18 +116,13 @@ m=1
 model=sg13_hv_nmos
 spiceprefix=X
 }
-C {lab_pin.sym} 1180 -400 0 0 {name=l29 sig_type=std_logic lab=CLK_UP_N}
-C {lab_pin.sym} 1220 -430 2 0 {name=l30 sig_type=std_logic lab=CLK}
-C {lab_pin.sym} 1220 -370 2 0 {name=l31 sig_type=std_logic lab=VSS}
-C {lab_pin.sym} 1220 -400 2 0 {name=l32 sig_type=std_logic lab=VSS}
-C {sg13g2_pr/cap_cpara.sym} 1280 -360 0 0 {name=C1
-model=cparasitic
-C=30f
-spiceprefix=X
-}
-C {lab_pin.sym} 1280 -390 2 0 {name=l33 sig_type=std_logic lab=CLK}
-C {lab_pin.sym} 1280 -330 2 0 {name=l34 sig_type=std_logic lab=VSS}
-C {sg13g2_pr/sg13_hv_pmos.sym} 0 -180 0 0 {name=M9
+C {lab_pin.sym} 1180 -620 0 0 {name=l29 sig_type=std_logic lab=CLK_UP_N}
+C {lab_pin.sym} 1220 -650 2 0 {name=l30 sig_type=std_logic lab=CLK}
+C {lab_pin.sym} 1220 -590 2 0 {name=l31 sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 1220 -620 2 0 {name=l32 sig_type=std_logic lab=VSS}
+T {0.6/0.45} 1310 -640 0 0 0.15 0.15 {}
+T {RST up to VDD} -40 -500 0 0 0.3 0.3 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 0 -400 0 0 {name=M9
 l=0.45u
 w=0.6u
 ng=1
@@ -157,11 +130,12 @@ m=1
 model=sg13_hv_pmos
 spiceprefix=X
 }
-C {lab_pin.sym} -20 -180 0 0 {name=l35 sig_type=std_logic lab=RSTL}
-C {lab_pin.sym} 20 -210 2 0 {name=l36 sig_type=std_logic lab=VDDD}
-C {lab_pin.sym} 20 -150 2 0 {name=l37 sig_type=std_logic lab=RSTL_N}
-C {lab_pin.sym} 20 -180 2 0 {name=l38 sig_type=std_logic lab=VDDD}
-C {sg13g2_pr/sg13_hv_nmos.sym} 0 -60 0 0 {name=M10
+C {lab_pin.sym} -20 -400 0 0 {name=l33 sig_type=std_logic lab=RSTL}
+C {lab_pin.sym} 20 -430 2 0 {name=l34 sig_type=std_logic lab=VDDD}
+C {lab_pin.sym} 20 -370 2 0 {name=l35 sig_type=std_logic lab=RSTL_N}
+C {lab_pin.sym} 20 -400 2 0 {name=l36 sig_type=std_logic lab=VDDD}
+T {0.6/0.45 VDDD inverter} 110 -420 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 400 -400 0 0 {name=M10
 l=0.45u
 w=0.3u
 ng=1
@@ -169,23 +143,12 @@ m=1
 model=sg13_hv_nmos
 spiceprefix=X
 }
-C {lab_pin.sym} -20 -60 0 0 {name=l39 sig_type=std_logic lab=RSTL}
-C {lab_pin.sym} 20 -90 2 0 {name=l40 sig_type=std_logic lab=RSTL_N}
-C {lab_pin.sym} 20 -30 2 0 {name=l41 sig_type=std_logic lab=VSS}
-C {lab_pin.sym} 20 -60 2 0 {name=l42 sig_type=std_logic lab=VSS}
-C {sg13g2_pr/sg13_hv_pmos.sym} 400 -200 0 0 {name=M13
-l=3u
-w=0.3u
-ng=1
-m=1
-model=sg13_hv_pmos
-spiceprefix=X
-}
-C {lab_pin.sym} 380 -200 0 0 {name=l43 sig_type=std_logic lab=RST_UP}
-C {lab_pin.sym} 420 -230 2 0 {name=l44 sig_type=std_logic lab=VDD}
-C {lab_pin.sym} 420 -170 2 0 {name=l45 sig_type=std_logic lab=RST_UP_N}
-C {lab_pin.sym} 420 -200 2 0 {name=l46 sig_type=std_logic lab=VDD}
-C {sg13g2_pr/sg13_hv_nmos.sym} 400 -60 0 0 {name=M11
+C {lab_pin.sym} 380 -400 0 0 {name=l37 sig_type=std_logic lab=RSTL}
+C {lab_pin.sym} 420 -430 2 0 {name=l38 sig_type=std_logic lab=RSTL_N}
+C {lab_pin.sym} 420 -370 2 0 {name=l39 sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 420 -400 2 0 {name=l40 sig_type=std_logic lab=VSS}
+T {0.3/0.45} 510 -420 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 800 -400 0 0 {name=M11
 l=0.45u
 w=1u
 ng=1
@@ -193,23 +156,13 @@ m=1
 model=sg13_hv_nmos
 spiceprefix=X
 }
-C {lab_pin.sym} 380 -60 0 0 {name=l47 sig_type=std_logic lab=RSTL}
-C {lab_pin.sym} 420 -90 2 0 {name=l48 sig_type=std_logic lab=RST_UP_N}
-C {lab_pin.sym} 420 -30 2 0 {name=l49 sig_type=std_logic lab=VSS}
-C {lab_pin.sym} 420 -60 2 0 {name=l50 sig_type=std_logic lab=VSS}
-C {sg13g2_pr/sg13_hv_pmos.sym} 800 -200 0 0 {name=M14
-l=3u
-w=0.3u
-ng=1
-m=1
-model=sg13_hv_pmos
-spiceprefix=X
-}
-C {lab_pin.sym} 780 -200 0 0 {name=l51 sig_type=std_logic lab=RST_UP_N}
-C {lab_pin.sym} 820 -230 2 0 {name=l52 sig_type=std_logic lab=VDD}
-C {lab_pin.sym} 820 -170 2 0 {name=l53 sig_type=std_logic lab=RST_UP}
-C {lab_pin.sym} 820 -200 2 0 {name=l54 sig_type=std_logic lab=VDD}
-C {sg13g2_pr/sg13_hv_nmos.sym} 800 -60 0 0 {name=M12
+C {lab_pin.sym} 780 -400 0 0 {name=l41 sig_type=std_logic lab=RSTL}
+C {lab_pin.sym} 820 -430 2 0 {name=l42 sig_type=std_logic lab=RST_UP_N}
+C {lab_pin.sym} 820 -370 2 0 {name=l43 sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 820 -400 2 0 {name=l44 sig_type=std_logic lab=VSS}
+T {1/0.45 pull-down, beats
+the 0.3/1 load at 1.08 V} 910 -420 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 1200 -400 0 0 {name=M12
 l=0.45u
 w=1u
 ng=1
@@ -217,11 +170,40 @@ m=1
 model=sg13_hv_nmos
 spiceprefix=X
 }
-C {lab_pin.sym} 780 -60 0 0 {name=l55 sig_type=std_logic lab=RSTL_N}
-C {lab_pin.sym} 820 -90 2 0 {name=l56 sig_type=std_logic lab=RST_UP}
-C {lab_pin.sym} 820 -30 2 0 {name=l57 sig_type=std_logic lab=VSS}
-C {lab_pin.sym} 820 -60 2 0 {name=l58 sig_type=std_logic lab=VSS}
-C {sg13g2_pr/sg13_hv_pmos.sym} 1200 -180 0 0 {name=M15
+C {lab_pin.sym} 1180 -400 0 0 {name=l45 sig_type=std_logic lab=RSTL_N}
+C {lab_pin.sym} 1220 -430 2 0 {name=l46 sig_type=std_logic lab=RST_UP}
+C {lab_pin.sym} 1220 -370 2 0 {name=l47 sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 1220 -400 2 0 {name=l48 sig_type=std_logic lab=VSS}
+T {1/0.45} 1310 -420 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 0 -220 0 0 {name=M13
+l=1u
+w=0.3u
+ng=1
+m=1
+model=sg13_hv_pmos
+spiceprefix=X
+}
+C {lab_pin.sym} -20 -220 0 0 {name=l49 sig_type=std_logic lab=RST_UP}
+C {lab_pin.sym} 20 -250 2 0 {name=l50 sig_type=std_logic lab=VDD}
+C {lab_pin.sym} 20 -190 2 0 {name=l51 sig_type=std_logic lab=RST_UP_N}
+C {lab_pin.sym} 20 -220 2 0 {name=l52 sig_type=std_logic lab=VDD}
+T {0.3/1 cross-coupled load: a longer gate
+couples the other side's fall into this
+node while neither side drives it} 110 -240 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 400 -220 0 0 {name=M14
+l=1u
+w=0.3u
+ng=1
+m=1
+model=sg13_hv_pmos
+spiceprefix=X
+}
+C {lab_pin.sym} 380 -220 0 0 {name=l53 sig_type=std_logic lab=RST_UP_N}
+C {lab_pin.sym} 420 -250 2 0 {name=l54 sig_type=std_logic lab=VDD}
+C {lab_pin.sym} 420 -190 2 0 {name=l55 sig_type=std_logic lab=RST_UP}
+C {lab_pin.sym} 420 -220 2 0 {name=l56 sig_type=std_logic lab=VDD}
+T {0.3/1} 510 -240 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 800 -220 0 0 {name=M15
 l=0.45u
 w=1.2u
 ng=1
@@ -229,11 +211,12 @@ m=1
 model=sg13_hv_pmos
 spiceprefix=X
 }
-C {lab_pin.sym} 1180 -180 0 0 {name=l59 sig_type=std_logic lab=RST_UP_N}
-C {lab_pin.sym} 1220 -210 2 0 {name=l60 sig_type=std_logic lab=VDD}
-C {lab_pin.sym} 1220 -150 2 0 {name=l61 sig_type=std_logic lab=RST}
-C {lab_pin.sym} 1220 -180 2 0 {name=l62 sig_type=std_logic lab=VDD}
-C {sg13g2_pr/sg13_hv_nmos.sym} 1200 -60 0 0 {name=M16
+C {lab_pin.sym} 780 -220 0 0 {name=l57 sig_type=std_logic lab=RST_UP_N}
+C {lab_pin.sym} 820 -250 2 0 {name=l58 sig_type=std_logic lab=VDD}
+C {lab_pin.sym} 820 -190 2 0 {name=l59 sig_type=std_logic lab=RST}
+C {lab_pin.sym} 820 -220 2 0 {name=l60 sig_type=std_logic lab=VDD}
+T {1.2/0.45 RST driver} 910 -240 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 1200 -220 0 0 {name=M16
 l=0.45u
 w=0.6u
 ng=1
@@ -241,69 +224,134 @@ m=1
 model=sg13_hv_nmos
 spiceprefix=X
 }
-C {lab_pin.sym} 1180 -60 0 0 {name=l63 sig_type=std_logic lab=RST_UP_N}
-C {lab_pin.sym} 1220 -90 2 0 {name=l64 sig_type=std_logic lab=RST}
-C {lab_pin.sym} 1220 -30 2 0 {name=l65 sig_type=std_logic lab=VSS}
-C {lab_pin.sym} 1220 -60 2 0 {name=l66 sig_type=std_logic lab=VSS}
-C {sg13g2_pr/cap_cpara.sym} 1280 -20 0 0 {name=C2
+C {lab_pin.sym} 1180 -220 0 0 {name=l61 sig_type=std_logic lab=RST_UP_N}
+C {lab_pin.sym} 1220 -250 2 0 {name=l62 sig_type=std_logic lab=RST}
+C {lab_pin.sym} 1220 -190 2 0 {name=l63 sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 1220 -220 2 0 {name=l64 sig_type=std_logic lab=VSS}
+T {0.6/0.45} 1310 -240 0 0 0.15 0.15 {}
+T {BS down to VDDD} -40 -100 0 0 0.3 0.3 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 0 0 0 0 {name=M17
+l=0.45u
+w=0.6u
+ng=1
+m=1
+model=sg13_hv_pmos
+spiceprefix=X
+}
+C {lab_pin.sym} -20 0 0 0 {name=l65 sig_type=std_logic lab=BS}
+C {lab_pin.sym} 20 -30 2 0 {name=l66 sig_type=std_logic lab=VDDD}
+C {lab_pin.sym} 20 30 2 0 {name=l67 sig_type=std_logic lab=BS_N}
+C {lab_pin.sym} 20 0 2 0 {name=l68 sig_type=std_logic lab=VDDD}
+T {0.6/0.45, hv gate takes
+the VDD swing} 110 -20 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 400 0 0 0 {name=M18
+l=0.45u
+w=0.3u
+ng=1
+m=1
+model=sg13_hv_nmos
+spiceprefix=X
+}
+C {lab_pin.sym} 380 0 0 0 {name=l69 sig_type=std_logic lab=BS}
+C {lab_pin.sym} 420 -30 2 0 {name=l70 sig_type=std_logic lab=BS_N}
+C {lab_pin.sym} 420 30 2 0 {name=l71 sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 420 0 2 0 {name=l72 sig_type=std_logic lab=VSS}
+T {0.3/0.45} 510 -20 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 800 0 0 0 {name=M19
+l=0.45u
+w=0.6u
+ng=1
+m=1
+model=sg13_hv_pmos
+spiceprefix=X
+}
+C {lab_pin.sym} 780 0 0 0 {name=l73 sig_type=std_logic lab=BS_N}
+C {lab_pin.sym} 820 -30 2 0 {name=l74 sig_type=std_logic lab=VDDD}
+C {lab_pin.sym} 820 30 2 0 {name=l75 sig_type=std_logic lab=BSL}
+C {lab_pin.sym} 820 0 2 0 {name=l76 sig_type=std_logic lab=VDDD}
+T {0.6/0.45 BSL driver} 910 -20 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 1200 0 0 0 {name=M20
+l=0.45u
+w=0.3u
+ng=1
+m=1
+model=sg13_hv_nmos
+spiceprefix=X
+}
+C {lab_pin.sym} 1180 0 0 0 {name=l77 sig_type=std_logic lab=BS_N}
+C {lab_pin.sym} 1220 -30 2 0 {name=l78 sig_type=std_logic lab=BSL}
+C {lab_pin.sym} 1220 30 2 0 {name=l79 sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 1220 0 2 0 {name=l80 sig_type=std_logic lab=VSS}
+T {0.3/0.45} 1310 -20 0 0 0.15 0.15 {}
+T {estimated wire loads} -40 200 0 0 0.3 0.3 {}
+C {sg13g2_pr/cap_cpara.sym} 0 300 0 0 {name=C1
 model=cparasitic
 C=30f
 spiceprefix=X
 }
-C {lab_pin.sym} 1280 -50 2 0 {name=l67 sig_type=std_logic lab=RST}
-C {lab_pin.sym} 1280 10 2 0 {name=l68 sig_type=std_logic lab=VSS}
-C {sg13g2_pr/sg13_hv_pmos.sym} 0 160 0 0 {name=M17
-l=0.45u
-w=0.6u
-ng=1
-m=1
-model=sg13_hv_pmos
+C {lab_pin.sym} 0 270 2 0 {name=l81 sig_type=std_logic lab=CLK}
+C {lab_pin.sym} 0 330 2 0 {name=l82 sig_type=std_logic lab=VSS}
+C {sg13g2_pr/cap_cpara.sym} 140 300 0 0 {name=C2
+model=cparasitic
+C=30f
 spiceprefix=X
 }
-C {lab_pin.sym} -20 160 0 0 {name=l69 sig_type=std_logic lab=BS}
-C {lab_pin.sym} 20 130 2 0 {name=l70 sig_type=std_logic lab=VDDD}
-C {lab_pin.sym} 20 190 2 0 {name=l71 sig_type=std_logic lab=BS_N}
-C {lab_pin.sym} 20 160 2 0 {name=l72 sig_type=std_logic lab=VDDD}
-C {sg13g2_pr/sg13_hv_nmos.sym} 0 280 0 0 {name=M18
-l=0.45u
-w=0.3u
-ng=1
-m=1
-model=sg13_hv_nmos
-spiceprefix=X
-}
-C {lab_pin.sym} -20 280 0 0 {name=l73 sig_type=std_logic lab=BS}
-C {lab_pin.sym} 20 250 2 0 {name=l74 sig_type=std_logic lab=BS_N}
-C {lab_pin.sym} 20 310 2 0 {name=l75 sig_type=std_logic lab=VSS}
-C {lab_pin.sym} 20 280 2 0 {name=l76 sig_type=std_logic lab=VSS}
-C {sg13g2_pr/sg13_hv_pmos.sym} 400 160 0 0 {name=M19
-l=0.45u
-w=0.6u
-ng=1
-m=1
-model=sg13_hv_pmos
-spiceprefix=X
-}
-C {lab_pin.sym} 380 160 0 0 {name=l77 sig_type=std_logic lab=BS_N}
-C {lab_pin.sym} 420 130 2 0 {name=l78 sig_type=std_logic lab=VDDD}
-C {lab_pin.sym} 420 190 2 0 {name=l79 sig_type=std_logic lab=BSL}
-C {lab_pin.sym} 420 160 2 0 {name=l80 sig_type=std_logic lab=VDDD}
-C {sg13g2_pr/sg13_hv_nmos.sym} 400 280 0 0 {name=M20
-l=0.45u
-w=0.3u
-ng=1
-m=1
-model=sg13_hv_nmos
-spiceprefix=X
-}
-C {lab_pin.sym} 380 280 0 0 {name=l81 sig_type=std_logic lab=BS_N}
-C {lab_pin.sym} 420 250 2 0 {name=l82 sig_type=std_logic lab=BSL}
-C {lab_pin.sym} 420 310 2 0 {name=l83 sig_type=std_logic lab=VSS}
-C {lab_pin.sym} 420 280 2 0 {name=l84 sig_type=std_logic lab=VSS}
-C {sg13g2_pr/cap_cpara.sym} 880 300 0 0 {name=C3
+C {lab_pin.sym} 140 270 2 0 {name=l83 sig_type=std_logic lab=RST}
+C {lab_pin.sym} 140 330 2 0 {name=l84 sig_type=std_logic lab=VSS}
+C {sg13g2_pr/cap_cpara.sym} 280 300 0 0 {name=C3
 model=cparasitic
 C=20f
 spiceprefix=X
 }
-C {lab_pin.sym} 880 270 2 0 {name=l85 sig_type=std_logic lab=BSL}
-C {lab_pin.sym} 880 330 2 0 {name=l86 sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 280 270 2 0 {name=l85 sig_type=std_logic lab=BSL}
+C {lab_pin.sym} 280 330 2 0 {name=l86 sig_type=std_logic lab=VSS}
+C {sg13g2_pr/cap_cpara.sym} 420 300 0 0 {name=CW1
+model=cparasitic
+C=3f
+spiceprefix=X
+}
+C {lab_pin.sym} 420 270 2 0 {name=l87 sig_type=std_logic lab=CLKL_N}
+C {lab_pin.sym} 420 330 2 0 {name=l88 sig_type=std_logic lab=VSS}
+C {sg13g2_pr/cap_cpara.sym} 560 300 0 0 {name=CW2
+model=cparasitic
+C=3f
+spiceprefix=X
+}
+C {lab_pin.sym} 560 270 2 0 {name=l89 sig_type=std_logic lab=CLK_UP}
+C {lab_pin.sym} 560 330 2 0 {name=l90 sig_type=std_logic lab=VSS}
+C {sg13g2_pr/cap_cpara.sym} 700 300 0 0 {name=CW3
+model=cparasitic
+C=3f
+spiceprefix=X
+}
+C {lab_pin.sym} 700 270 2 0 {name=l91 sig_type=std_logic lab=CLK_UP_N}
+C {lab_pin.sym} 700 330 2 0 {name=l92 sig_type=std_logic lab=VSS}
+C {sg13g2_pr/cap_cpara.sym} 840 300 0 0 {name=CW4
+model=cparasitic
+C=3f
+spiceprefix=X
+}
+C {lab_pin.sym} 840 270 2 0 {name=l93 sig_type=std_logic lab=RSTL_N}
+C {lab_pin.sym} 840 330 2 0 {name=l94 sig_type=std_logic lab=VSS}
+C {sg13g2_pr/cap_cpara.sym} 980 300 0 0 {name=CW5
+model=cparasitic
+C=3f
+spiceprefix=X
+}
+C {lab_pin.sym} 980 270 2 0 {name=l95 sig_type=std_logic lab=RST_UP}
+C {lab_pin.sym} 980 330 2 0 {name=l96 sig_type=std_logic lab=VSS}
+C {sg13g2_pr/cap_cpara.sym} 1120 300 0 0 {name=CW6
+model=cparasitic
+C=3f
+spiceprefix=X
+}
+C {lab_pin.sym} 1120 270 2 0 {name=l97 sig_type=std_logic lab=RST_UP_N}
+C {lab_pin.sym} 1120 330 2 0 {name=l98 sig_type=std_logic lab=VSS}
+C {sg13g2_pr/cap_cpara.sym} 1260 300 0 0 {name=CW7
+model=cparasitic
+C=3f
+spiceprefix=X
+}
+C {lab_pin.sym} 1260 270 2 0 {name=l99 sig_type=std_logic lab=BS_N}
+C {lab_pin.sym} 1260 330 2 0 {name=l100 sig_type=std_logic lab=VSS}
+T {outputs to clockgen, the integrators and the decimator; inner nodes 3 fF} 0 360 0 0 0.15 0.15 {}
