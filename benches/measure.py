@@ -15,20 +15,27 @@ def read_wrdata(path, names):
     path = Path(path)
     if not path.is_file():
         raise MeasureError(f"{path}: no such waveform file")
-    rows = []
-    for number, line in enumerate(path.read_text().splitlines(), 1):
-        if not line.strip():
-            continue
-        try:
-            rows.append([float(word) for word in line.split()])
-        except ValueError:
-            raise MeasureError(f"{path}:{number}: not a row of numbers: {line[:60]!r}") from None
-    if not rows:
-        raise MeasureError(f"{path}: no rows")
     width = 2 * len(names)
-    if any(len(row) != width for row in rows):
+    if not path.read_text().strip():
+        raise MeasureError(f"{path}: no rows")
+    try:
+        table = np.loadtxt(path, ndmin=2)
+    except ValueError:
+        table = None
+
+    # find the first bad line for the message
+    if table is None or table.shape[1] != width:
+        for number, line in enumerate(path.read_text().splitlines(), 1):
+            words = line.split()
+            if not words:
+                continue
+            try:
+                [float(word) for word in words]
+            except ValueError:
+                raise MeasureError(f"{path}:{number}: not a row of numbers: {line[:60]!r}") from None
+            if len(words) != width:
+                break
         raise MeasureError(f"{path}: expected {width} columns for {', '.join(names)}")
-    table = np.array(rows)
     time = table[:, 0]
     if np.any(np.diff(time) < 0) or not np.all(np.isfinite(table)):
         raise MeasureError(f"{path}: time is not ascending or a value is not finite")

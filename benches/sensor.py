@@ -3,7 +3,6 @@
 
 import os
 import re
-import subprocess
 import sys
 import time as clock
 from pathlib import Path
@@ -13,55 +12,33 @@ import numpy as np
 ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 
-from benches.measure import MeasureError, crossings, logic_at, mean_between, read_wrdata, value_at  # noqa: E402
+from benches.measure import MeasureError, crossings, logic_at, read_wrdata, value_at  # noqa: E402
+from benches.simulate import SOLVERS, STDCELLS, ngspice, printed, setting  # noqa: E402
 from model.modulator import Loop, Start, dac_step_volts, predict  # noqa: E402
 from model.reading import temperature_c  # noqa: E402
 
 PERIOD = 3.125e-6
 RAMP = 10e-6                 # supplies rise from 0 V
-POWER_UP = 500e-6            # RST held and the clock stopped while the front end starts
+POWER_UP = 1e-3              # RST held and the clock stopped while the front end starts
 FIRST_EDGE = POWER_UP + 1.5e-6
 RESET_CYCLES = 8
 COUNTED_CYCLES = 256
 RELEASE_PHASE = 0.25         # RSTL falls this far into the last reset cycle
 EDGE = 2e-9
+RAMP_SEGMENTS = 50
 SEGMENT = "rhigh w=2u l=36u b=0 m=1"
 R1_SEGMENTS = 4
 R2_SEGMENTS = 100
-STDCELLS = "$PDK_ROOT/ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice"
 
-WAVES = ["bsl", "bs", "rst", "strobe", "ph2", "v1", "v2", "vr", "nb", "c1", "e1", "c2", "replica", "dump", "idd", "iddd"]
+SEGMENT_CYCLES = 32
+MAX_STOPS = 100
+DRIVEN = {"vdd", "vddd", "vdrive", "clk_n", "rst_n"}
+
+WAVES = ["bsl", "bs", "rst", "strobe", "ph2", "v1", "v2", "vr", "nb", "c1", "e1", "c2", "replica", "dump", "charge"]
 PROBES = ["v(bsl)", "v(xdut.bs)", "v(xdut.rst)", "v(xdut.strobe)", "v(xdut.ph2)", "v(xdut.v1)", "v(xdut.v2)",
           "v(xdut.vr)", "v(xdut.nb)", "v(xdut.xfe.c1)", "v(xdut.xfe.xcore.e1)", "v(xdut.xfe.c2)",
-          "v(xdut.xfe.xcore.mid_iadc)", "v(xdut.xfe.xdac.dump)", "idd", "iddd"]
-
-
-def setting(name):
-    value = os.environ.get(name)
-    if not value:
-        raise SystemExit(f"sensor: {name} is not set; run this bench through signoff")
-    return value
-
-
-def ngspice(deck, folder):
-    """Run one deck on one thread; any error stops the bench."""
-    log = folder / (deck.stem + ".log")
-    started = os.times()
-    done = subprocess.run(["ngspice", "-b", str(deck)], cwd=folder, capture_output=True, text=True)
-    finished = os.times()
-    log.write_text(done.stdout + done.stderr)
-    text = done.stdout + done.stderr
-    if done.returncode != 0 or re.search(r"(?im)^\s*error|simulation interrupted|timestep too small|no such vector", text):
-        raise SystemExit(f"sensor: ngspice failed on {deck.name}; see {log}")
-    cpu = (finished.children_user - started.children_user) + (finished.children_system - started.children_system)
-    return text, cpu
-
-
-def printed(text, name):
-    found = re.findall(rf"(?m)^{re.escape(name)}\s*=\s*(\S+)", text)
-    if len(found) != 1:
-        raise SystemExit(f"sensor: expected one value of {name}, found {len(found)}")
-    return float(found[0])
+          "v(xdut.xfe.xcore.mid_iadc)", "v(xdut.xfe.xdac.dump)", "v(charge)"]
+CHARGE_SCALE = 1e-9          # coulombs a volt on the supply-charge integrator
 
 
 def capacitors(netlist, cell, nodes):
@@ -107,42 +84,178 @@ def operating_point(folder, header, netlist):
               ".endc", ".end"]
     deck = folder / "operating_point.sp"
     deck.write_text("\n".join(lines) + "\n")
-    text, _ = ngspice(deck, folder)
-    return {name: printed(text, name) for name in ("v(nb)", "iadc", "r1", "r2", "cint1")}
+    text, _ = ngspice(deck, folder, "sensor")
+    return {name: printed(text, name, "sensor") for name in ("v(nb)", "iadc", "r1", "r2", "cint1")}
 
 
-def transient(folder, header, netlist):
-    """Power-up with RST held and the clock stopped, then the reset and counted cycles."""
+def supply_ramp(name, node, level):
+    """A supply rising from 0 V in straight segments, each a breakpoint for the solver."""
+    points = " ".join(f"{RAMP * k / RAMP_SEGMENTS:.6g} {{{level}*{k / RAMP_SEGMENTS:.4g}}}" for k in range(RAMP_SEGMENTS + 1))
+    return f"{name} {node} 0 pwl({points})"
+
+
+def sources(start):
+    """Supplies, CLKL and RSTL as seen from a segment that starts at the given time."""
+    release = FIRST_EDGE + (RESET_CYCLES - 1 + RELEASE_PHASE) * PERIOD
+    if start == 0:
+        lines = [supply_ramp("vdd", "vdd", "vdd"), supply_ramp("vddd", "vddd", "vdd_core"),
+                 supply_ramp("vdrive", "vdrive", "vdd_core")]
+    else:
+        lines = ["vdd vdd 0 {vdd}", "vddd vddd 0 {vdd_core}", "vdrive vdrive 0 {vdd_core}"]
+
+    # CLKL rises at FIRST_EDGE and every period after it; a later segment starts a quarter period in
+    if start < FIRST_EDGE:
+        lines.append(f"vclk clk_n 0 pulse({{vdd_core}} 0 {FIRST_EDGE - start:.9g} {EDGE} {EDGE} {PERIOD / 2 - EDGE} {PERIOD})")
+    else:
+        lines.append(f"vclk clk_n 0 pulse(0 {{vdd_core}} {PERIOD / 4:.9g} {EDGE} {EDGE} {PERIOD / 2 - EDGE} {PERIOD})")
+
+    # RSTL falls at the release
+    if start < release:
+        lines.append(f"vrst rst_n 0 pwl(0 0 {release - start:.9g} 0 {release - start + EDGE:.9g} {{vdd_core}})")
+    elif start == release:
+        lines.append(f"vrst rst_n 0 pwl(0 0 {EDGE} {{vdd_core}})")
+    else:
+        lines.append("vrst rst_n 0 {vdd_core}")
+    return lines
+
+
+def boundaries():
+    """Segment starts and the end: power-up, reset cycles, then counted cycles in groups.
+
+    Every restart falls a quarter period after a strobe, in the middle of PH1, where
+    no clock edge is near, and one falls at the release itself.
+    """
     release = FIRST_EDGE + (RESET_CYCLES - 1 + RELEASE_PHASE) * PERIOD
     stop = FIRST_EDGE + (RESET_CYCLES + COUNTED_CYCLES - 1 + 0.6) * PERIOD
-    lines = ["* sensor bench: whole circuit", *header_lines(header, netlist), f".include {STDCELLS}",
-             "* ngspice finds no operating point for the whole circuit, so it powers up from 0 V",
-             f"vdd vdd 0 pwl(0 0 {RAMP} {{vdd}})", f"vddd vddd 0 pwl(0 0 {RAMP} {{vdd_core}})",
-             f"vdrive vdrive 0 pwl(0 0 {RAMP} {{vdd_core}})",
+    times = [0.0, FIRST_EDGE - PERIOD, release]
+    while times[-1] + SEGMENT_CYCLES * PERIOD < stop - PERIOD / 2:
+        times.append(times[-1] + SEGMENT_CYCLES * PERIOD)
+    return times + [stop]
+
+
+def read_raw(path):
+    """Names and values of an ngspice binary raw file."""
+    data = Path(path).read_bytes()
+    split = data.find(b"Binary:\n")
+    if split < 0:
+        raise SystemExit(f"sensor: {path} is not a binary raw file")
+    head = data[:split].decode(errors="replace").splitlines()
+    count = int(next(line for line in head if line.startswith("No. Variables:")).split(":")[1])
+    points = int(next(line for line in head if line.startswith("No. Points:")).split(":")[1])
+    first = head.index("Variables:") + 1
+    names = [head[first + k].split("\t")[2] for k in range(count)]
+    body = data[split + len(b"Binary:\n"):]
+    if len(body) < 8 * count * points:
+        raise SystemExit(f"sensor: {path} ends early")
+    table = np.frombuffer(body[:8 * count * points], dtype="<f8").reshape(points, count)
+    return names, table
+
+
+def stretch(folder, number, header, netlist, start, stop, solver, state, saved=None):
+    """One ngspice run from a saved state; returns its table in absolute time and where it stopped, if it did.
+
+    It saves the named vectors, or every one of them.
+    """
+    options, step = SOLVERS[solver]
+    lines = [f"* sensor bench: whole circuit, stretch {number}", *header_lines(header, netlist),
+             f".include {STDCELLS}", *sources(start),
              "* CLKL and RSTL from kit inverters, BSL into one",
-             f"vclk clk_n 0 pulse({{vdd_core}} 0 {FIRST_EDGE} {EDGE} {EDGE} {PERIOD / 2 - EDGE} {PERIOD})",
-             "xclk clkl clk_n vdrive 0 sg13g2_inv_1",
-             f"vrst rst_n 0 pwl(0 0 {release} 0 {release + EDGE} {{vdd_core}})",
-             "xrst rstl rst_n vdrive 0 sg13g2_inv_1",
-             "xdut vdd vddd 0 clkl rstl bsl sensor",
-             "xload bsl_n bsl vdrive 0 sg13g2_inv_1",
-             "* First-order Gear, because second order stalls npn13G2 near zero current: at",
-             "* power-up and when the dumper's current collapses at a DAC edge. 1 fF on every",
-             "* node, because without it Newton fails in the NPNs at CLKL edges. trtol keeps",
-             "* the run short.",
-             ".option maxord=1 cshunt=1e-15 trtol=20",
-             f".save {' '.join(probe for probe in PROBES if probe.startswith('v('))} i(vdd) i(vddd)",
-             ".control", "set num_threads=1",
-             f"tran 20n {stop} 0 200n uic",
-             "* supply currents as vectors of their own, because wrdata reads 'a -b' as a - b",
-             "let idd = -i(vdd)", "let iddd = -i(vddd)",
-             "set wr_singlescale=false", "set wr_vecnames=false",
-             f"wrdata waves.txt {' '.join(PROBES)}",
-             ".endc", ".end"]
-    deck = folder / "transient.sp"
+             "xclk clkl clk_n vdrive 0 sg13g2_inv_1", "xrst rstl rst_n vdrive 0 sg13g2_inv_1",
+             "xdut vdd vddd 0 clkl rstl bsl sensor", "xload bsl_n bsl vdrive 0 sg13g2_inv_1",
+             "* Integrate the charge that both supplies deliver, in the solver's own steps. A",
+             "* trapezoid sum over the saved points misses the edge spikes of long steps.",
+             "fvdd charge 0 vdd 1", "fvddd charge 0 vddd 1", f"ccharge charge 0 {CHARGE_SCALE}",
+             options]
+    lines += [".save all"] if saved is None else [f".save {' '.join(saved[k:k + 20])}" for k in range(0, len(saved), 20)]
+    lines += [f".ic {name}={volts:.10g}" for name, volts in state.items()]
+    lines += [".control", "set num_threads=1",
+              f"tran 20n {stop - start:.9g} 0 {step}{'' if state else ' uic'}",
+              "rusage all", f"write stretch{number}.raw", ".endc", ".end"]
+    deck = folder / f"stretch{number}.sp"
     deck.write_text("\n".join(lines) + "\n")
-    _, cpu = ngspice(deck, folder)
-    return cpu
+    _, cpu, stopped = ngspice(deck, folder, "sensor", stops=True)
+    names, table = read_raw(folder / f"stretch{number}.raw")
+    (folder / f"stretch{number}.raw").unlink()
+    if "time" not in names or len(table) < 2:
+        raise SystemExit(f"sensor: stretch {number} saved no time points")
+    table = table.copy()
+    table[:, names.index("time")] += start
+    return names, table, cpu, None if stopped is None else start + stopped
+
+
+def cut(names, table, moment):
+    """The rows up to a moment, the last one interpolated at it."""
+    time = table[:, names.index("time")]
+    row = np.array([np.interp(moment, time, table[:, column]) for column in range(table.shape[1])])
+    return np.vstack([table[time < moment], row])
+
+
+def quiet_before(moment):
+    """The last moment in the middle of PH1 at least a quarter period before the given one."""
+    cycles = np.floor((moment - FIRST_EDGE) / PERIOD - 0.5)
+    return FIRST_EDGE + (cycles + 0.25) * PERIOD
+
+
+def node_state(names, table):
+    """Every node voltage of the last row that a restart must set."""
+    return {name: float(table[-1, column]) for column, name in enumerate(names)
+            if name.startswith("v(") and "#" not in name and name[2:-1] not in DRIVEN}
+
+
+def transient(folder, header, netlist, solver):
+    """Power-up with RST held and the clock stopped, then the reset and counted cycles.
+
+    The run is cut into stretches, each started from every node voltage at the
+    end of the one before. The power-up takes first-order Gear, which ngspice
+    needs while the NPNs pass near zero current, and the reset cycles take the
+    run solver in every mode, so the counted window starts from one release
+    state whatever solver it runs on. A stretch that ngspice gives up is cut at
+    the last quiet moment before the stop, and the next period is rerun from
+    there with first-order Gear. The single solver runs the whole transient at
+    once and fails at any stop; it shows what the restarts change.
+    """
+    single = solver == "single"
+    times = [0.0, boundaries()[-1]] if single else boundaries()
+    names, pieces, state, saved = None, [], {}, PROBES if single else None
+    cpu, stops, number, moment = 0.0, 0, 0, 0.0
+    for index, target in enumerate(times[1:]):
+        kind = "run" if single else "power_up" if index == 0 else "run" if index == 1 else solver
+        while target - moment > EDGE:
+            names, table, seconds, stopped = stretch(folder, number, header, netlist, moment, target, kind, state, saved)
+            cpu, number, end = cpu + seconds, number + 1, target
+            if stopped is not None:
+                stops += 1
+                if kind == "power_up" or single or stops > MAX_STOPS:
+                    raise SystemExit(f"sensor: ngspice stopped at {stopped:.6g} s ({stops} stops)")
+                end = max(quiet_before(stopped), moment)
+                print(f"sensor: stop {stops} at {stopped:.6g} s; rerun from {end:.6g} s "
+                      f"for one period with first-order Gear", flush=True)
+                table = cut(names, table, end)
+            pieces.append(table[1:] if pieces else table)
+            state, moment = node_state(names, table), end
+            saved = saved or sorted(set(PROBES) | {name for name in state})
+            if stopped is None:
+                continue
+
+            # rerun the stopped period with first-order Gear
+            bridge = min(end + PERIOD, target)
+            names, table, seconds, again = stretch(folder, number, header, netlist, end, bridge, "bridge", state, saved)
+            cpu, number = cpu + seconds, number + 1
+            if again is not None:
+                raise SystemExit(f"sensor: ngspice stopped again at {again:.6g} s with first-order Gear")
+            pieces.append(table[1:])
+            state, moment = node_state(names, table), bridge
+
+    # keep the probes
+    table = np.concatenate(pieces)
+    index = {name: column for column, name in enumerate(names)}
+    missing = [probe for probe in PROBES if probe not in index]
+    if missing:
+        raise SystemExit(f"sensor: the transient saved no {', '.join(missing)}")
+    columns = [table[:, index[probe]] for probe in PROBES]
+    time = table[:, index["time"]]
+    np.savetxt(folder / "waves.txt", np.column_stack([value for column in columns for value in (time, column)]))
+    return cpu, stops
 
 
 def analyse(waves, point, vdd, vdd_core):
@@ -185,21 +298,27 @@ def analyse(waves, point, vdd, vdd_core):
     mu_model = predict(iadc, ictat, COUNTED_CYCLES, Loop(delay=delay, gap=gap), start)
 
     # supply current and collector voltages
-    idd = mean_between(time, wave["idd"] + wave["iddd"], counted[0], counted[-1])
+    idd = (value_at(time, wave["charge"], counted[-1]) - value_at(time, wave["charge"], counted[0])) \
+        * CHARGE_SCALE / (counted[-1] - counted[0])
     vce = np.maximum.reduce([wave["c1"] - wave["e1"], wave["c2"], wave["replica"] - wave["nb"], wave["dump"]])
+    v1 = wave["v1"][(time >= counted[0]) & (time <= counted[-1])]
     return {"delay_ns": delay * PERIOD * 1e9, "gap_ns": gap * PERIOD * 1e9,
-            "release_x1": start.x1, "release_x2": start.x2,
+            "release_x1": start.x1, "release_x2": start.x2, "release_bs": start.bs,
             "mu": mu, "mu_model": mu_model, "mu_error": abs(mu - mu_model), "reading_c": temperature_c(mu),
             "idd_ua": idd * 1e6, "vce_max_v": float(vce.max()),
-            "v1_start_v": value_at(time, wave["v1"], counted[0]), "v1_end_v": value_at(time, wave["v1"], counted[-1])}
+            "v1_start_v": value_at(time, wave["v1"], counted[0]), "v1_end_v": value_at(time, wave["v1"], counted[-1]),
+            "v1_min_v": float(v1.min()), "v1_max_v": float(v1.max())}
 
 
 def main():
-    folder = Path(setting("SIGNOFF_DIR")).resolve()
-    header = Path(setting("SIGNOFF_HEADER")).resolve()
-    netlist = Path(setting("SIGNOFF_NETLIST")).resolve()
-    vdd = float(setting("SIGNOFF_VDD"))
-    vdd_core = float(setting("SIGNOFF_VDD_CORE"))
+    folder = Path(setting("sensor", "SIGNOFF_DIR")).resolve()
+    header = Path(setting("sensor", "SIGNOFF_HEADER")).resolve()
+    netlist = Path(setting("sensor", "SIGNOFF_NETLIST")).resolve()
+    vdd = float(setting("sensor", "SIGNOFF_VDD"))
+    vdd_core = float(setting("sensor", "SIGNOFF_VDD_CORE"))
+    solver = os.environ.get("SENSOR_SOLVER", "run")
+    if solver not in ("run", "reference", "single"):
+        raise SystemExit(f"sensor: SENSOR_SOLVER must be run, reference or single, not {solver!r}")
 
     print("sensor: front-end operating point", flush=True)
     point = operating_point(folder, header, netlist)
@@ -208,11 +327,12 @@ def main():
     print(f"cint1_pf = {point['cint1'] * 1e12:.4f}")
 
     print(f"sensor: power-up over {POWER_UP * 1e6:.0f} us, then {RESET_CYCLES} reset "
-          f"and {COUNTED_CYCLES} counted cycles", flush=True)
+          f"and {COUNTED_CYCLES} counted cycles, {solver} solver", flush=True)
     started = clock.time()
-    cpu = transient(folder, header, netlist)
+    cpu, stops = transient(folder, header, netlist, solver)
     print(f"sensor: transient took {cpu:.0f} s of CPU, {clock.time() - started:.0f} s of wall time", flush=True)
     print(f"transient_cpu_s = {cpu:.1f}")
+    print(f"solver_stops = {stops}")
 
     try:
         figures = analyse(folder / "waves.txt", point, vdd, vdd_core)
