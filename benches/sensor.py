@@ -196,6 +196,14 @@ def quiet_before(moment):
     return FIRST_EDGE + (cycles + 0.25) * PERIOD
 
 
+def probes(names, table):
+    """Time and the probed vectors of a stretch, in the order of PROBES."""
+    missing = [probe for probe in PROBES if probe not in names]
+    if missing:
+        raise SystemExit(f"sensor: the transient saved no {', '.join(missing)}")
+    return table[:, [names.index(name) for name in ["time", *PROBES]]]
+
+
 def node_state(names, table):
     """Every node voltage of the last row that a restart must set."""
     return {name: float(table[-1, column]) for column, name in enumerate(names)
@@ -231,7 +239,7 @@ def transient(folder, header, netlist, solver):
                 print(f"sensor: stop {stops} at {stopped:.6g} s; rerun from {end:.6g} s "
                       f"for one period with first-order Gear", flush=True)
                 table = cut(names, table, end)
-            pieces.append(table[1:] if pieces else table)
+            pieces.append(probes(names, table)[1 if pieces else 0:])
             state, moment = node_state(names, table), end
             saved = saved or sorted(set(PROBES) | {name for name in state})
             if stopped is None:
@@ -243,18 +251,11 @@ def transient(folder, header, netlist, solver):
             cpu, number = cpu + seconds, number + 1
             if again is not None:
                 raise SystemExit(f"sensor: ngspice stopped again at {again:.6g} s with first-order Gear")
-            pieces.append(table[1:])
+            pieces.append(probes(names, table)[1:])
             state, moment = node_state(names, table), bridge
 
-    # keep the probes
     table = np.concatenate(pieces)
-    index = {name: column for column, name in enumerate(names)}
-    missing = [probe for probe in PROBES if probe not in index]
-    if missing:
-        raise SystemExit(f"sensor: the transient saved no {', '.join(missing)}")
-    columns = [table[:, index[probe]] for probe in PROBES]
-    time = table[:, index["time"]]
-    np.savetxt(folder / "waves.txt", np.column_stack([value for column in columns for value in (time, column)]))
+    np.savetxt(folder / "waves.txt", np.column_stack([value for column in table[:, 1:].T for value in (table[:, 0], column)]))
     return cpu, stops
 
 
