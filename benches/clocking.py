@@ -10,7 +10,7 @@ ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 
 from benches.measure import MeasureError, crossings, logic_at, read_wrdata, value_at  # noqa: E402
-from benches.simulate import SOLVERS, STDCELLS, ngspice, printed, setting, subckt_nets  # noqa: E402
+from benches.simulate import STDCELLS, setting, stretches, subckt_nets  # noqa: E402
 
 PERIOD = 3.125e-6
 RAMP = 10e-6
@@ -22,6 +22,8 @@ COMMON_MODE = 0.9
 RESOLUTION = 20e-3            # decisions this close to the comparator's threshold may go either way
 OVERDRIVES = (1e-3, 3e-3, 10e-3, 20e-3, 30e-3, 45e-3, 60e-3, 80e-3, 100e-3, 400e-3)
 CELLS = {"xshift": "level_shift", "xclock": "clockgen", "xcmp": "comparator"}
+STRETCH_CYCLES = 32
+DRIVEN = {"vdd", "vddd", "vdrive", "clk_n", "rst_n", "v2_source", "vr_source"}
 
 WAVES = ["clk", "ph1", "ph2", "strobe", "retime", "bs", "bsl", "v2", "vr"]
 PROBES = ["v(clk)", "v(ph1)", "v(ph2)", "v(strobe)", "v(retime)", "v(bs)", "v(bsl)", "v(v2)", "v(vr)"]
@@ -63,52 +65,76 @@ def inner_on_vddd(netlist_text, cell):
     return driven & set(inner)
 
 
-def deck_text(header, netlist, nets, vdd_core):
-    pattern = overdrives(CYCLES)
-    points, level = [f"0 {COMMON_MODE}"], COMMON_MODE
-    for k, overdrive in enumerate(pattern):
+def v2_points(start):
+    """V2's source from a stretch that starts at the given time: VR plus each strobe's overdrive,
+    set a quarter period ahead of its strobe."""
+    moments, levels = [0.0], [COMMON_MODE]
+    for k, overdrive in enumerate(overdrives(CYCLES)):
         settle = FIRST_EDGE + (k - 0.25) * PERIOD
-        points += [f"{settle:.9g} {level:.6g}", f"{settle + 20e-9:.9g} {COMMON_MODE + overdrive:.6g}"]
-        level = COMMON_MODE + overdrive
-    stop = FIRST_EDGE + (CYCLES - 0.5) * PERIOD
+        moments += [settle, settle + 20e-9]
+        levels += [levels[-1], COMMON_MODE + overdrive]
+    moments, levels = np.array(moments), np.array(levels)
+    later = moments > start
+    return [(0.0, float(np.interp(start, moments, levels)))] + \
+        [(float(moment - start), float(volts)) for moment, volts in zip(moments[later], levels[later])]
+
+
+def circuit(header, netlist, start):
+    """The deck's lines for a stretch that starts at the given time."""
     release = FIRST_EDGE + (RESET_CYCLES - 0.75) * PERIOD
     lines = ["* clocking bench: level shifter, clock generator and comparator",
-             f".include {header}", f".include {netlist}", f".include {STDCELLS}",
-             "* supplies from 0 V",
-             f"vdd vdd 0 pwl(0 0 {RAMP} {{vdd}})", f"vddd vddd 0 pwl(0 0 {RAMP} {{vdd_core}})",
-             f"vdrive vdrive 0 pwl(0 0 {RAMP} {{vdd_core}})",
-             "* CLKL and RSTL from kit inverters, BSL into one",
-             f"vclk clk_n 0 pulse({{vdd_core}} 0 {FIRST_EDGE} {EDGE} {EDGE} {PERIOD / 2 - EDGE} {PERIOD})",
-             "xclkl clkl clk_n vdrive 0 sg13g2_inv_1",
-             f"vrst rst_n 0 pwl(0 0 {release} 0 {release + EDGE} {{vdd_core}})",
-             "xrstl rstl rst_n vdrive 0 sg13g2_inv_1",
-             "xload bsl_n bsl vdrive 0 sg13g2_inv_1",
-             "xshift vdd vddd 0 clkl rstl bs clk rst bsl level_shift",
-             "xclock vdd 0 clk rst ph1 ph2 strobe retime clockgen",
-             "xcmp vdd 0 v2 vr strobe retime bs comparator",
-             "* VR from int2's reference branch and its 1 pF, V2 from int2's amplifier, which sees",
-             "* Cf in series with the summing node",
-             f"vvr vr_source 0 {COMMON_MODE}", "rvr vr_source vr 700k", "cvr vr 0 1p",
-             f"vv2 v2_source 0 pwl({' '.join(points)})", "rv2 v2_source v2 100k", "cv2 v2 0 100f",
-             "* gates of int2's phase and reset inverters and switches, and of the DAC",
-             "xph1p ph1_n ph1 vdd vdd sg13_hv_pmos w=1u l=0.45u", "xph1n ph1_n ph1 0 0 sg13_hv_nmos w=0.5u l=0.45u",
-             "xph1a 0 ph1 0 0 sg13_hv_nmos w=1.2u l=0.45u",
-             "xph2p ph2_n ph2 vdd vdd sg13_hv_pmos w=1u l=0.45u", "xph2n ph2_n ph2 0 0 sg13_hv_nmos w=0.5u l=0.45u",
-             "xph2a 0 ph2 0 0 sg13_hv_nmos w=1.2u l=0.45u",
-             "xrstp rst_n1 rst vdd vdd sg13_hv_pmos w=1u l=0.45u", "xrstn rst_n1 rst 0 0 sg13_hv_nmos w=0.5u l=0.45u",
-             "xbsp bs_n bs vdd vdd sg13_hv_pmos w=1u l=0.5u", "xbsn bs_n bs 0 0 sg13_hv_nmos w=1u l=0.5u",
-             "xbsd vdd bs vdd vdd sg13_hv_pmos w=2u l=0.5u",
-             SOLVERS["run"][0],
-             f".save {' '.join(PROBES)} {' '.join(f'v({net})' for net in nets)}",
-             ".control", "set num_threads=1",
-             f"tran 20n {stop} 0 {SOLVERS['run'][1]} uic"]
-    start = FIRST_EDGE
-    for index, net in enumerate(nets):
-        lines += [f"meas tran high_{index} max v({net}) from={start} to={stop}",
-                  f"meas tran low_{index} min v({net}) from={start} to={stop}"]
-    lines += ["set wr_singlescale=false", "set wr_vecnames=false",
-              f"wrdata waves.txt {' '.join(PROBES)}", ".endc", ".end"]
-    return "\n".join(lines) + "\n"
+             f".include {header}", f".include {netlist}", f".include {STDCELLS}"]
+    if start == 0:
+        lines += [f"vdd vdd 0 pwl(0 0 {RAMP} {{vdd}})", f"vddd vddd 0 pwl(0 0 {RAMP} {{vdd_core}})",
+                  f"vdrive vdrive 0 pwl(0 0 {RAMP} {{vdd_core}})"]
+    else:
+        lines += ["vdd vdd 0 {vdd}", "vddd vddd 0 {vdd_core}", "vdrive vdrive 0 {vdd_core}"]
+
+    # CLKL rises at FIRST_EDGE and every period after it; a later stretch starts a quarter period in
+    if start < FIRST_EDGE:
+        lines.append(f"vclk clk_n 0 pulse({{vdd_core}} 0 {FIRST_EDGE - start:.9g} {EDGE} {EDGE} {PERIOD / 2 - EDGE} {PERIOD})")
+    else:
+        lines.append(f"vclk clk_n 0 pulse(0 {{vdd_core}} {PERIOD / 4:.9g} {EDGE} {EDGE} {PERIOD / 2 - EDGE} {PERIOD})")
+    if start < release:
+        lines.append(f"vrst rst_n 0 pwl(0 0 {release - start:.9g} 0 {release - start + EDGE:.9g} {{vdd_core}})")
+    else:
+        lines.append("vrst rst_n 0 {vdd_core}")
+    points = " ".join(f"{moment:.9g} {volts:.6g}" for moment, volts in v2_points(start))
+    lines += ["* CLKL and RSTL from kit inverters, BSL into one",
+              "xclkl clkl clk_n vdrive 0 sg13g2_inv_1", "xrstl rstl rst_n vdrive 0 sg13g2_inv_1",
+              "xload bsl_n bsl vdrive 0 sg13g2_inv_1",
+              "xshift vdd vddd 0 clkl rstl bs clk rst bsl level_shift",
+              "xclock vdd 0 clk rst ph1 ph2 strobe retime clockgen",
+              "xcmp vdd 0 v2 vr strobe retime bs comparator",
+              "* VR from int2's reference branch and its 1 pF, V2 from int2's amplifier, which sees",
+              "* Cf in series with the summing node",
+              f"vvr vr_source 0 {COMMON_MODE}", "rvr vr_source vr 700k", "cvr vr 0 1p",
+              f"vv2 v2_source 0 pwl({points})", "rv2 v2_source v2 100k", "cv2 v2 0 100f",
+              "* gates of int2's phase and reset inverters and switches, and of the DAC",
+              "xph1p ph1_n ph1 vdd vdd sg13_hv_pmos w=1u l=0.45u", "xph1n ph1_n ph1 0 0 sg13_hv_nmos w=0.5u l=0.45u",
+              "xph1a 0 ph1 0 0 sg13_hv_nmos w=1.2u l=0.45u",
+              "xph2p ph2_n ph2 vdd vdd sg13_hv_pmos w=1u l=0.45u", "xph2n ph2_n ph2 0 0 sg13_hv_nmos w=0.5u l=0.45u",
+              "xph2a 0 ph2 0 0 sg13_hv_nmos w=1.2u l=0.45u",
+              "xrstp rst_n1 rst vdd vdd sg13_hv_pmos w=1u l=0.45u", "xrstn rst_n1 rst 0 0 sg13_hv_nmos w=0.5u l=0.45u",
+              "xbsp bs_n bs vdd vdd sg13_hv_pmos w=1u l=0.5u", "xbsn bs_n bs 0 0 sg13_hv_nmos w=1u l=0.5u",
+              "xbsd vdd bs vdd vdd sg13_hv_pmos w=2u l=0.5u"]
+    return lines
+
+
+def quiet_before(moment):
+    """The last moment in the middle of PH1 at least a quarter period before the given one."""
+    cycles = np.floor((moment - FIRST_EDGE) / PERIOD - 0.5)
+    return FIRST_EDGE + (cycles + 0.25) * PERIOD
+
+
+def plan():
+    """Power-up with first-order Gear, then the cycles in stretches that end in the middle of PH1."""
+    stop = FIRST_EDGE + (CYCLES - 0.5) * PERIOD
+    ends = [FIRST_EDGE - 0.5e-6]
+    while ends[-1] + STRETCH_CYCLES * PERIOD < stop - PERIOD / 2:
+        ends.append(FIRST_EDGE + (0.25 + STRETCH_CYCLES * (len(ends) - 1)) * PERIOD)
+    steps = [(ends[0], "power_up")] + [(end, "run") for end in ends[1:] + [stop]]
+    return [step for number, step in enumerate(steps) if number == 0 or step[0] > steps[number - 1][0]]
 
 
 def analyse(waves, vdd, vdd_core):
@@ -167,16 +193,20 @@ def decision_threshold(inputs, bits, band=RESOLUTION):
     return threshold, int(np.sum((inputs[outside] < threshold).astype(int) != bits[outside]))
 
 
-def excursion(text, nets, vdd, vdd_core):
-    """Worst excursion of any net beyond the rails of its own supply, and the net."""
+def excursion(time, columns, nets, vdd, vdd_core):
+    """Worst excursion of any net beyond the rails of its own supply after the first clock edge, and the net."""
+    after = time >= FIRST_EDGE
+    if not np.any(after):
+        raise MeasureError("the run ends before the first clock edge")
     worst, where = -np.inf, ""
-    for index, (net, supply) in enumerate(nets.items()):
+    for net, supply in nets.items():
+        if net not in columns:
+            raise MeasureError(f"no waveform of {net}")
         rail = vdd_core if supply == "vddd" else vdd
-        high = printed(text, f"high_{index}", "clocking")
-        low = printed(text, f"low_{index}", "clocking")
-        for beyond in (high - rail, -low):
+        values = columns[net][after]
+        for beyond in (values.max() - rail, -values.min()):
             if beyond > worst:
-                worst, where = beyond, net
+                worst, where = float(beyond), net
     return worst, where
 
 
@@ -188,20 +218,24 @@ def main():
     vdd_core = float(setting("clocking", "SIGNOFF_VDD_CORE"))
 
     nets = probed_nets(netlist.read_text())
-    deck = folder / "clocking.sp"
-    deck.write_text(deck_text(header, netlist, nets, vdd_core))
+    keep = PROBES + [f"v({net})" for net in nets if f"v({net})" not in PROBES]
     print(f"clocking: {CYCLES} cycles of the clock cells and the comparator, {len(nets)} nets watched", flush=True)
-    text, cpu = ngspice(deck, folder, "clocking")
+    table, cpu, stops = stretches(folder, "clocking", plan(), lambda start: circuit(header, netlist, start), keep,
+                                  DRIVEN, quiet_before, PERIOD)
     print(f"clocking: transient took {cpu:.0f} s of CPU", flush=True)
+    np.savetxt(folder / "waves.txt", np.column_stack([value for column in table[:, 1:len(PROBES) + 1].T
+                                                      for value in (table[:, 0], column)]))
+    columns = {name[2:-1]: table[:, 1 + index] for index, name in enumerate(keep)}
 
     try:
         figures = analyse(folder / "waves.txt", vdd, vdd_core)
+        worst, where = excursion(table[:, 0], columns, nets, vdd, vdd_core)
     except MeasureError as error:
         raise SystemExit(f"clocking: {error}")
-    worst, where = excursion(text, nets, vdd, vdd_core)
     print(f"clocking: worst excursion beyond a rail at {where}")
     figures["excursion_mv"] = worst * 1e3
     figures["transient_cpu_s"] = cpu
+    figures["solver_stops"] = stops
     for name, value in figures.items():
         print(f"{name} = {value:.6g}")
 

@@ -13,7 +13,7 @@ ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 
 from benches.measure import MeasureError, crossings, logic_at, read_wrdata, value_at  # noqa: E402
-from benches.simulate import SOLVERS, STDCELLS, ngspice, printed, setting  # noqa: E402
+from benches.simulate import STDCELLS, ngspice, printed, setting, stretches  # noqa: E402
 from model.modulator import Loop, Start, dac_step_volts, predict  # noqa: E402
 from model.reading import temperature_c  # noqa: E402
 
@@ -133,61 +133,16 @@ def boundaries():
     return times + [stop]
 
 
-def read_raw(path):
-    """Names and values of an ngspice binary raw file."""
-    data = Path(path).read_bytes()
-    split = data.find(b"Binary:\n")
-    if split < 0:
-        raise SystemExit(f"sensor: {path} is not a binary raw file")
-    head = data[:split].decode(errors="replace").splitlines()
-    count = int(next(line for line in head if line.startswith("No. Variables:")).split(":")[1])
-    points = int(next(line for line in head if line.startswith("No. Points:")).split(":")[1])
-    first = head.index("Variables:") + 1
-    names = [head[first + k].split("\t")[2] for k in range(count)]
-    body = data[split + len(b"Binary:\n"):]
-    if len(body) < 8 * count * points:
-        raise SystemExit(f"sensor: {path} ends early")
-    table = np.frombuffer(body[:8 * count * points], dtype="<f8").reshape(points, count)
-    return names, table
-
-
-def stretch(folder, number, header, netlist, start, stop, solver, state, saved=None):
-    """One ngspice run from a saved state; returns its table in absolute time and where it stopped, if it did.
-
-    It saves the named vectors, or every one of them.
-    """
-    options, step = SOLVERS[solver]
-    lines = [f"* sensor bench: whole circuit, stretch {number}", *header_lines(header, netlist),
-             f".include {STDCELLS}", *sources(start),
-             "* CLKL and RSTL from kit inverters, BSL into one",
-             "xclk clkl clk_n vdrive 0 sg13g2_inv_1", "xrst rstl rst_n vdrive 0 sg13g2_inv_1",
-             "xdut vdd vddd 0 clkl rstl bsl sensor", "xload bsl_n bsl vdrive 0 sg13g2_inv_1",
-             "* Integrate the charge that both supplies deliver, in the solver's own steps. A",
-             "* trapezoid sum over the saved points misses the edge spikes of long steps.",
-             "fvdd charge 0 vdd 1", "fvddd charge 0 vddd 1", f"ccharge charge 0 {CHARGE_SCALE}",
-             options]
-    lines += [".save all"] if saved is None else [f".save {' '.join(saved[k:k + 20])}" for k in range(0, len(saved), 20)]
-    lines += [f".ic {name}={volts:.10g}" for name, volts in state.items()]
-    lines += [".control", "set num_threads=1",
-              f"tran 20n {stop - start:.9g} 0 {step}{'' if state else ' uic'}",
-              "rusage all", f"write stretch{number}.raw", ".endc", ".end"]
-    deck = folder / f"stretch{number}.sp"
-    deck.write_text("\n".join(lines) + "\n")
-    _, cpu, stopped = ngspice(deck, folder, "sensor", stops=True)
-    names, table = read_raw(folder / f"stretch{number}.raw")
-    (folder / f"stretch{number}.raw").unlink()
-    if "time" not in names or len(table) < 2:
-        raise SystemExit(f"sensor: stretch {number} saved no time points")
-    table = table.copy()
-    table[:, names.index("time")] += start
-    return names, table, cpu, None if stopped is None else start + stopped
-
-
-def cut(names, table, moment):
-    """The rows up to a moment, the last one interpolated at it."""
-    time = table[:, names.index("time")]
-    row = np.array([np.interp(moment, time, table[:, column]) for column in range(table.shape[1])])
-    return np.vstack([table[time < moment], row])
+def circuit(header, netlist, start):
+    """The deck's lines for a stretch that starts at the given time."""
+    return [f"* sensor bench: whole circuit from {start:.9g} s", *header_lines(header, netlist),
+            f".include {STDCELLS}", *sources(start),
+            "* CLKL and RSTL from kit inverters, BSL into one",
+            "xclk clkl clk_n vdrive 0 sg13g2_inv_1", "xrst rstl rst_n vdrive 0 sg13g2_inv_1",
+            "xdut vdd vddd 0 clkl rstl bsl sensor", "xload bsl_n bsl vdrive 0 sg13g2_inv_1",
+            "* Integrate the charge that both supplies deliver, in the solver's own steps. A",
+            "* trapezoid sum over the saved points misses the edge spikes of long steps.",
+            "fvdd charge 0 vdd 1", "fvddd charge 0 vddd 1", f"ccharge charge 0 {CHARGE_SCALE}"]
 
 
 def quiet_before(moment):
@@ -196,65 +151,24 @@ def quiet_before(moment):
     return FIRST_EDGE + (cycles + 0.25) * PERIOD
 
 
-def probes(names, table):
-    """Time and the probed vectors of a stretch, in the order of PROBES."""
-    missing = [probe for probe in PROBES if probe not in names]
-    if missing:
-        raise SystemExit(f"sensor: the transient saved no {', '.join(missing)}")
-    return table[:, [names.index(name) for name in ["time", *PROBES]]]
-
-
-def node_state(names, table):
-    """Every node voltage of the last row that a restart must set."""
-    return {name: float(table[-1, column]) for column, name in enumerate(names)
-            if name.startswith("v(") and "#" not in name and name[2:-1] not in DRIVEN}
-
-
 def transient(folder, header, netlist, solver):
     """Power-up with RST held and the clock stopped, then the reset and counted cycles.
 
-    The run is cut into stretches, each started from every node voltage at the
-    end of the one before. The power-up takes first-order Gear, which ngspice
-    needs while the NPNs pass near zero current, and the reset cycles take the
-    run solver in every mode, so the counted window starts from one release
-    state whatever solver it runs on. A stretch that ngspice gives up is cut at
-    the last quiet moment before the stop, and the next period is rerun from
-    there with first-order Gear. The single solver runs the whole transient at
-    once and fails at any stop; it shows what the restarts change.
+    The power-up takes first-order Gear, which ngspice needs while the NPNs
+    pass near zero current, and the reset cycles take the run solver in every
+    mode, so the counted window starts from one release state whatever solver
+    it runs on. The single solver runs the whole transient at once with
+    first-order Gear, as the first landing did, and fails at any stop; it shows
+    what the restarts change.
     """
-    single = solver == "single"
-    times = [0.0, boundaries()[-1]] if single else boundaries()
-    names, pieces, state, saved = None, [], {}, PROBES if single else None
-    cpu, stops, number, moment = 0.0, 0, 0, 0.0
-    for index, target in enumerate(times[1:]):
-        kind = "run" if single else "power_up" if index == 0 else "run" if index == 1 else solver
-        while target - moment > EDGE:
-            names, table, seconds, stopped = stretch(folder, number, header, netlist, moment, target, kind, state, saved)
-            cpu, number, end = cpu + seconds, number + 1, target
-            if stopped is not None:
-                stops += 1
-                if kind == "power_up" or single or stops > MAX_STOPS:
-                    raise SystemExit(f"sensor: ngspice stopped at {stopped:.6g} s ({stops} stops)")
-                end = max(quiet_before(stopped), moment)
-                print(f"sensor: stop {stops} at {stopped:.6g} s; rerun from {end:.6g} s "
-                      f"for one period with first-order Gear", flush=True)
-                table = cut(names, table, end)
-            pieces.append(probes(names, table)[1 if pieces else 0:])
-            state, moment = node_state(names, table), end
-            saved = saved or sorted(set(PROBES) | {name for name in state})
-            if stopped is None:
-                continue
-
-            # rerun the stopped period with first-order Gear
-            bridge = min(end + PERIOD, target)
-            names, table, seconds, again = stretch(folder, number, header, netlist, end, bridge, "bridge", state, saved)
-            cpu, number = cpu + seconds, number + 1
-            if again is not None:
-                raise SystemExit(f"sensor: ngspice stopped again at {again:.6g} s with first-order Gear")
-            pieces.append(probes(names, table)[1:])
-            state, moment = node_state(names, table), bridge
-
-    table = np.concatenate(pieces)
+    times = boundaries()
+    if solver == "single":
+        plan = [(times[-1], "power_up")]
+    else:
+        plan = [(times[1], "power_up"), (times[2], "run")] + [(end, solver) for end in times[3:]]
+    table, cpu, stops = stretches(folder, "sensor", plan, lambda start: circuit(header, netlist, start), PROBES,
+                                  DRIVEN, quiet_before, PERIOD,
+                                  single=solver == "single", max_stops=MAX_STOPS)
     np.savetxt(folder / "waves.txt", np.column_stack([value for column in table[:, 1:].T for value in (table[:, 0], column)]))
     return cpu, stops
 

@@ -70,19 +70,39 @@ def test_threshold_needs_pairs():
 
 
 def test_excursion_picks_the_worst_net_of_its_own_supply():
+    time = np.array([0.0, 20e-6, 21e-6, 22e-6])
     nets = {"bsl": "vddd", "xclock.ramp": "vdd", "xcmp.tail": "vdd"}
-    text = "\n".join(["high_0 = 1.35", "low_0 = -0.01", "high_1 = 1.85", "low_1 = -0.02",
-                      "high_2 = 1.80", "low_2 = -0.12"])
-    worst, where = clocking.excursion(text, nets, 1.8, 1.2)
+    columns = {"bsl": np.array([1.5, 1.35, -0.01, 1.2]), "xclock.ramp": np.array([2.5, 1.85, -0.02, 1.8]),
+               "xcmp.tail": np.array([-1.0, 1.80, -0.12, 0.0])}
+    worst, where = clocking.excursion(time, columns, nets, 1.8, 1.2)
     assert (worst, where) == (pytest.approx(0.15), "bsl")
-    text = text.replace("high_0 = 1.35", "high_0 = 1.25")
-    worst, where = clocking.excursion(text, nets, 1.8, 1.2)
+    columns["bsl"][1] = 1.25
+    worst, where = clocking.excursion(time, columns, nets, 1.8, 1.2)
     assert (worst, where) == (pytest.approx(0.12), "xcmp.tail")
 
 
-def test_excursion_without_its_figure_fails():
-    with pytest.raises(SystemExit):
-        clocking.excursion("high_0 = 1.35", {"bsl": "vddd"}, 1.8, 1.2)
+def test_excursion_without_its_waveform_fails():
+    with pytest.raises(MeasureError):
+        clocking.excursion(np.array([0.0, 20e-6]), {}, {"bsl": "vddd"}, 1.8, 1.2)
+
+
+def test_stretches_end_in_the_middle_of_ph1():
+    steps = clocking.plan()
+    assert steps[0] == (pytest.approx(clocking.FIRST_EDGE - 0.5e-6), "power_up")
+    for end, solver in steps[1:-1]:
+        assert solver == "run"
+        assert ((end - clocking.FIRST_EDGE) / PERIOD) % 1 == pytest.approx(0.25)
+    assert steps[-1][0] == pytest.approx(clocking.FIRST_EDGE + (clocking.CYCLES - 0.5) * PERIOD)
+
+
+def test_restart_continues_the_v2_source():
+    whole = clocking.v2_points(0.0)
+    moments = np.array([moment for moment, _ in whole])
+    levels = np.array([volts for _, volts in whole])
+    start = clocking.FIRST_EDGE + 40.25 * PERIOD
+    later = clocking.v2_points(start)
+    for moment, volts in later:
+        assert volts == pytest.approx(float(np.interp(start + moment, moments, levels)))
 
 
 def write_waves(path, cycles=12, delay=60e-9, gap=3e-9, overlap=2e-9, inputs=None, flip=()):
