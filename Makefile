@@ -8,7 +8,7 @@ export PDK := ihp-sg13g2
 
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 CROSSED := ff_1v8_125,ss_bcs_m40,ss_bcs_125,ff_wcs_m40,ff_wcs_125,tt_2v2_m40
-CROSSED_BENCHES := frontend headroom stability startup int2
+CROSSED_BENCHES := frontend headroom stability startup int2 clocking
 
 .PHONY: all netlist layout sensor unit signoff test crossed clean
 
@@ -40,12 +40,12 @@ doc/core_layout.png: build/gds/core.gds layout/png.py
 	klayout -zz -r layout/png.py -rd gds=build/gds/core.gds -rd out=$@
 
 # simulate the whole circuit at one corner
-sensor: netlist
+sensor: netlist layout
 	signoff sim signoff/apptj.toml sensor --corner $(CORNER) --out build/work/sensor -j 1
 
 # run the block benches once at the crossed corners, outside CI
-crossed: netlist
-	signoff sim corners/crossed.toml $(CROSSED_BENCHES) --corner $(CROSSED) --samples 0 -j 3 --out build/crossed
+crossed: netlist layout
+	signoff sim corners/crossed.toml $(CROSSED_BENCHES) --corner $(CROSSED) --samples 0 -j 2 --out build/crossed
 
 unit:
 	$(PYTHON) -m pytest -q tests

@@ -81,34 +81,61 @@ C {lab_pin.sym} 1600 -450 2 0 {name=l17 sig_type=std_logic lab=REF_S}
 C {lab_pin.sym} 1600 -390 2 0 {name=l18 sig_type=std_logic lab=VSS}
 T {0.5/350 rhigh, about 0.95 MOhm} 1640 -440 0 0 0.15 0.15 {}
 T {reference start} -40 -350 0 0 0.3 0.3 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 0 -250 0 0 {name=MN_ST1
+C {sg13g2_pr/sg13_hv_pmos.sym} 0 -250 0 0 {name=MP_Z1
+l=25u
+w=0.3u
+ng=1
+m=1
+model=sg13_hv_pmos
+spiceprefix=X
+}
+C {lab_pin.sym} -20 -250 0 0 {name=l201 sig_type=std_logic lab=REF_N}
+C {lab_pin.sym} 20 -280 2 0 {name=l202 sig_type=std_logic lab=VDD}
+C {lab_pin.sym} 20 -220 2 0 {name=l203 sig_type=std_logic lab=ZM}
+C {lab_pin.sym} 20 -250 2 0 {name=l204 sig_type=std_logic lab=VDD}
+C {sg13g2_pr/sg13_hv_pmos.sym} 0 -170 0 0 {name=MP_Z2
+l=25u
+w=0.3u
+ng=1
+m=1
+model=sg13_hv_pmos
+spiceprefix=X
+}
+C {lab_pin.sym} -20 -170 0 0 {name=l205 sig_type=std_logic lab=REF_N}
+C {lab_pin.sym} 20 -200 2 0 {name=l206 sig_type=std_logic lab=ZM}
+C {lab_pin.sym} 20 -140 2 0 {name=l207 sig_type=std_logic lab=Z}
+C {lab_pin.sym} 20 -170 2 0 {name=l208 sig_type=std_logic lab=VDD}
+T {two 0.3/25 in series, gate on REF_N: pull Z up
+fully while the reference is off, and weakly
+(a third of full drive or less) once it runs} 110 -250 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 400 -250 0 0 {name=MN_Z
+l=2u
+w=4u
+ng=1
+m=8
+model=sg13_hv_nmos
+spiceprefix=X
+}
+C {lab_pin.sym} 380 -250 0 0 {name=l209 sig_type=std_logic lab=REF_N}
+C {lab_pin.sym} 420 -280 2 0 {name=l210 sig_type=std_logic lab=Z}
+C {lab_pin.sym} 420 -220 2 0 {name=l211 sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 420 -250 2 0 {name=l212 sig_type=std_logic lab=VSS}
+T {4/2 x 8, mirrors 8 times the reference:
+holds Z under 25 mV at every corner} 510 -270 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 800 -250 0 0 {name=MN_ST
 l=1u
-w=1u
+w=0.3u
 ng=1
 m=1
 model=sg13_hv_nmos
 spiceprefix=X
 }
-C {lab_pin.sym} -20 -250 0 0 {name=l19 sig_type=std_logic lab=PG}
-C {lab_pin.sym} 20 -280 2 0 {name=l20 sig_type=std_logic lab=REF_P}
-C {lab_pin.sym} 20 -220 2 0 {name=l21 sig_type=std_logic lab=REF_MID}
-C {lab_pin.sym} 20 -250 2 0 {name=l22 sig_type=std_logic lab=VSS}
-T {1/1: conducts only while PG is high
-and the reference is off} 110 -270 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 400 -250 0 0 {name=MN_ST2
-l=1u
-w=1u
-ng=1
-m=1
-model=sg13_hv_nmos
-spiceprefix=X
-}
-C {lab_pin.sym} 380 -250 0 0 {name=l23 sig_type=std_logic lab=REF_MID}
-C {lab_pin.sym} 420 -280 2 0 {name=l24 sig_type=std_logic lab=REF_MID}
-C {lab_pin.sym} 420 -220 2 0 {name=l25 sig_type=std_logic lab=REF_N}
-C {lab_pin.sym} 420 -250 2 0 {name=l26 sig_type=std_logic lab=VSS}
-T {1/1 diode, keeps the pair off
-(under 4 nA) while both run} 510 -270 0 0 0.15 0.15 {}
+C {lab_pin.sym} 780 -250 0 0 {name=l213 sig_type=std_logic lab=Z}
+C {lab_pin.sym} 820 -280 2 0 {name=l214 sig_type=std_logic lab=REF_P}
+C {lab_pin.sym} 820 -220 2 0 {name=l215 sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 820 -250 2 0 {name=l216 sig_type=std_logic lab=VSS}
+T {0.3/1: pulls REF_P down while Z is high,
+which starts the reference} 910 -270 0 0 0.15 0.15 {}
 T {threshold} -40 -50 0 0 0.3 0.3 {}
 C {sg13g2_pr/sg13_hv_pmos.sym} 0 50 0 0 {name=MP_PULLUP
 l=10u
@@ -221,13 +248,20 @@ spiceprefix=X
 }
 C {lab_pin.sym} 480 620 2 0 {name=l57 sig_type=std_logic lab=REF_S}
 C {lab_pin.sym} 480 680 2 0 {name=l58 sig_type=std_logic lab=VSS}
-C {sg13g2_pr/cap_cpara.sym} 640 650 0 0 {name=CW_REF_MID
+C {sg13g2_pr/cap_cpara.sym} 640 650 0 0 {name=CW_Z
+model=cparasitic
+C=2f
+spiceprefix=X
+}
+C {lab_pin.sym} 640 620 2 0 {name=l59 sig_type=std_logic lab=Z}
+C {lab_pin.sym} 640 680 2 0 {name=l60 sig_type=std_logic lab=VSS}
+C {sg13g2_pr/cap_cpara.sym} 1440 650 0 0 {name=CW_ZM
 model=cparasitic
 C=1f
 spiceprefix=X
 }
-C {lab_pin.sym} 640 620 2 0 {name=l59 sig_type=std_logic lab=REF_MID}
-C {lab_pin.sym} 640 680 2 0 {name=l60 sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 1440 620 2 0 {name=l217 sig_type=std_logic lab=ZM}
+C {lab_pin.sym} 1440 680 2 0 {name=l218 sig_type=std_logic lab=VSS}
 C {sg13g2_pr/cap_cpara.sym} 800 650 0 0 {name=CW_KICK
 model=cparasitic
 C=3f

@@ -1,7 +1,7 @@
 Design notes
 ============
 
-Each entry is a failure met while the circuit was built, with its cause and the fix that the design now carries. Figures come from schematic runs of `signoff sim` at the corner named.
+Each entry is a failure met while the circuit was built, with its cause and the fix that the design now carries. Figures come from runs of `signoff sim` at the corner named; each says whether the core was its schematic or its extracted layout where that matters.
 
 Front end
 ---------
@@ -25,13 +25,19 @@ Time-step stalls near zero current
    npn13G2 (VBIC) stalled ngspice with 'timestep too small' whenever the NPNs passed near zero current, during ramps and after a held-off core was released. Self-heating off, abstol and shunt resistors did not cure every case. First-order Gear (maxord=1) did, so every transient bench that starts or holds the core uses it.
 
 Start-up extremes
-   QA saturated deeply while the core started, and C1 floated while the core was off. Two clamps from C2 to C1, off in normal operation, hold both. The dumper idled at zero current and stalled the solver when cold, so a 24 nA trickle now feeds it.
+   QA saturated deeply while the core started, and C1 floated while the core was off. Two clamps from C2 to C1, off in normal operation, hold both. The dumper idled at zero current and stalled the solver when cold, so a trickle now feeds it.
+
+Channels 200 um long in start-up and trickle
+   The start-up threshold and the dumper's trickle came from series pairs of 0.5/200 PMOS. During the 10 us supply ramp their midpoints (the dac's TRICKLE_MID, the start-up's LEAK_MID and PULLUP_MID) went to -8.7 V to -9.3 V, and a 200 um channel lies far outside what the model was fitted to. The start-up circuit now compares its PG-slaved sense (2/25 from PG, IPTAT/8) with a PTAT reference from a weak-inversion pair (4/2, 1:8) on a 0.5/350 rhigh of about 0.95 MOhm (started as the next entry describes), and pulls PG down through a current-limited switch until the sense exceeds 1.5 times the reference. The trickle is a 0.3/8 NMOS with its gate on VG, mirrored into DUMP by two 0.5/4 PMOS. No device of either cell is longer than 25 um, besides the rhigh.
+
+Reference start at the slow corner
+   The start-up circuit's PTAT reference was started by a 1/1 NMOS with its gate on PG in series with a 1/1 diode, from REF_P to REF_N. At ss, -40 C and 1.8 V the pair needs about two threshold voltages with body effect above REF_N, but after a 10 us supply ramp the bias amplifier holds PG near 1.35 V, so the reference stayed off and the core never started: the whole circuit at slow on the extracted core sat with NB at 0.25 V through its counted window, and the start-up bench at slow (1 ms ramp) read 0.81 %, because the core crept up on leakage. A front end with the schematic core behaves alike in a 3 s deck with a 10 us ramp. The reference now starts from a node Z that two 0.3/25 PMOS in series pull up while REF_N is low and that a 4/2 x 8 mirror of the reference pulls down once it runs; Z drives a 0.3/1 NMOS from REF_P to VSS. The pull-up's gates sit on REF_N, so their drive falls as the reference starts. In the same deck the core starts at all three corners and at every crossed corner, with Z below 25 mV once it runs, and the start-up bench reads 1e-4 % at slow.
 
 Bench artefacts in start-up
    A fixed 0.6 V on VG back-powered the IP while VDD was 0 V, so the bench now ramps VG with VDD. A 1 kOhm hold switch on PG yanked the core and raised VCE to 1.54 V at the fast corner (see also the entry on C1 above).
 
 Replica R1 in the ratio benches
-   The headroom and frontend benches divided by an R1 replica that drew its own mismatch, up to 1.2 % away from the sample's own R1, and yield_iadc read 1.53 % (6 of 40 samples above 1 %). Both benches now pass the measured IADC through the sample's own four R1 segments with the IP unpowered, from a bench source on E1, and read their voltage. The same 40 samples give 0.879 % worst, the figure that a 0 V source in series with R1 gives.
+   The headroom and frontend benches divided by an R1 replica that drew its own mismatch, up to 1.2 % away from the sample's own R1, and yield_iadc read 1.53 % (6 of 40 samples above 1 %). A first fix passed the measured IADC through the sample's own four R1 segments with the IP unpowered and read their voltage; it gave 0.879 % worst on the schematic, but on the extracted core the unpowered operating point failed. R1's low end is now a core port of its own, R1N, joined to VSS in cells/frontend.spice. The benches join it to ground through a 0 V source, whose current is dVBE/R1 of the sample's own R1, and read IADC·R1/dVBE as IADC over that current, in either DAC state. The 40 slow samples give 0.921 % worst on the extracted core.
 
 VG and the dumper in the frontend bench
    The frontend bench held VG at 0.6 V at every temperature and kept BS high, so the dumper never carried IADC. VG now follows NB, and IADC is read with BS high (into VG) and with BS low (into the dumper); the worse of the two is the figure. At 125 C the two differ by up to 0.002 % through the switches' well leakage into VG.
@@ -91,27 +97,27 @@ ff_wcs_125     ff       2.2 V   125 C    wcs
 tt_2v2_m40     tt       2.2 V   -40 C    typical
 =============  =======  ======  =======  =========
 
-The figures below come from the schematic, in one run of `make crossed` at this landing. The headroom column gives the least VDS - VDSsat at 1.8 V and at 2.2 V with its device, and the margins are those of the bias loop, the follower, int1 and int2.
+The figures below come from one run of `make crossed` on this landing's circuit, with the extracted core and every other cell from its schematic. The headroom column gives the least VDS - VDSsat at 1.8 V and at 2.2 V with its device, the margins are those of the bias loop, the follower, int1 and int2, and the clock column gives the clocking bench's worst rail excursion, least PH1-to-PH2 gap and wrong decisions over 300 cycles.
 
-==========  ========  ==============================  =======================  =========  ========  =====
-crossing    frontend  least headroom, 1.8 V / 2.2 V   margins (deg)            step       start-up  int2
-            ratio                                                              overshoot  VCE       paths
-==========  ========  ==============================  =======================  =========  ========  =====
-ff_1v8_125  0.018 %   109.3 mV (int1 MC2) / 109.3 mV  78.9, 92.5, 69.4, 70.7   1.8 %      0.86 V    0.499
-ss_bcs_m40  0.019 %   33.9 mV (core MP_C2) / 65.4 mV  80.4, 102.8, 70.2, 77.7  2.1 %      1.34 V    0.498
-ss_bcs_125  0.019 %   9.9 mV (int2 MRP) / 114.9 mV    77.4, 92.4, 69.2, 73.0   2.6 %      1.01 V    0.500
-ff_wcs_m40  0.033 %   65.6 mV (core MC_C2) / 82.7 mV  84.8, 93.1, 84.5, 74.2   0.3 %      1.27 V    0.493
-ff_wcs_125  0.033 %   61.6 mV (int1 MC2) / 61.6 mV    88.4, 90.4, 85.0, 72.4   0.3 %      0.91 V    0.500
-tt_2v2_m40  0.025 %   75.8 mV (int1 MN2) / 75.8 mV    83.4, 96.2, 77.7, 73.1   0.5 %      1.31 V    0.502
-==========  ========  ==============================  =======================  =========  ========  =====
+==========  ========  =================================  =======================  =========  ========  =====  ==================
+crossing    frontend  least headroom, 1.8 V / 2.2 V      margins (deg)            step       start-up  int2   clocks
+            ratio                                                                 overshoot  VCE       paths
+==========  ========  =================================  =======================  =========  ========  =====  ==================
+ff_1v8_125  0.017 %   109.9 mV (int1 MC2) / 109.9 mV     77.8, 90.8, 69.4, 70.7   1.8 %      0.80 V    0.499  163 mV, 2.33 ns, 0
+ss_bcs_m40  0.017 %   64.6 mV (int1 MN2) / 64.6 mV       79.2, 100.5, 70.2, 77.8  1.6 %      1.34 V    0.498  148 mV, 2.21 ns, 0
+ss_bcs_125  0.017 %   68.0 mV (core MP_IADC) / 114.2 mV  78.0, 90.8, 69.2, 73.1   1.8 %      0.95 V    0.500  153 mV, 3.06 ns, 0
+ff_wcs_m40  0.032 %   43.6 mV (core MC_C2) / 81.9 mV     83.1, 91.5, 84.6, 74.2   0.2 %      1.27 V    0.492  221 mV, 1.29 ns, 0
+ff_wcs_125  0.032 %   62.1 mV (int1 MC2) / 62.1 mV       87.3, 88.9, 85.1, 72.4   0.3 %      0.85 V    0.500  187 mV, 1.94 ns, 0
+tt_2v2_m40  0.024 %   74.9 mV (int1 MN2) / 74.9 mV       81.9, 94.4, 77.7, 73.1   0.4 %      1.30 V    0.502  210 mV, 1.41 ns, 0
+==========  ========  =================================  =======================  =========  ========  =====  ==================
 
-The start-up error stays below 2e-4 % at every crossing.
+The start-up error stays below 2e-4 % at every crossing, and the clocking bench needed no restart at any of them. One figure misses its row: the core's cascodes at ff with wcs passives, -40 C and 1.8 V (see below).
 
 int1's cascodes at ff and 125 C
    Before int1's cascode bias tracked its sinks, MC2 sat 2.7 mV below VDSsat at ff and 125 C on either supply. The PTAT cascode bias (see Integrators) gives it 109 mV, and the row headroom_fast keeps this case at the fast corner with vdd at 1.8 V and 2.2 V.
 
-PC bias at ss with bcs passives
-   At ss with bcs passives and 1.8 V, every PG unit whose cascode takes its gate from PC keeps only 33.9 mV over VDSsat at -40 C and 9.9 mV at 125 C: the core's sources, int1's fold and load sources and int2's VR source alike. The bcs rhigh raises IPTAT at the slow process, and the PC diode (6u/10u) then sits high, which leaves the main devices short while the cascodes keep 170 mV to 480 mV. In a copy of the core with the PC diode at 14u/10u, the same crossings give 66 mV and 69 mV, the core's cascodes keep 86 mV at slow, and the 40 slow samples still give 66.7 mV. The core is settled, so this change is proposed and not made. Neither crossing can be reached through `at`, so no row holds it, and it stays listed here as unmet.
+PC bias at ss with bcs passives, and at ff with wcs passives
+   At ss with bcs passives and 1.8 V, every PG unit whose cascode takes its gate from PC kept only 33.9 mV over VDSsat at -40 C and 9.9 mV at 125 C: the core's sources, int1's fold and load sources and int2's VR source alike. The bcs rhigh raises IPTAT at the slow process, and the PC diode (then 6u/10u) sat high, which left the main devices short while the cascodes kept 170 mV to 480 mV. The PC diode is now 14u/10u (two 7u fingers in the layout), and those crossings give 65.8 mV and 68.0 mV. The same diode leaves the core's cascodes MC_C1 and MC_C2 only 43.6 mV at ff with wcs passives, -40 C and 1.8 V, where the 6u/10u diode gave 65.6 mV; a 10u/10u diode gave 47.9 mV there and 47.4 mV at ss with bcs passives and 125 C (schematic core, `signoff sim corners/crossed.toml headroom`). No size of this diode holds both crossings above 50 mV, because one knob sets the split of the room below VDD between source and cascode, and the two crossings want it moved opposite ways. A PC bias that follows the collector voltage would remove the trade; it is not built. The ff-with-wcs crossing cannot be reached through `at` from a locked corner, so no row holds it, and it stands on the pending list as unmet with its best figure.
 
 Comparator, clocks and level shifters
 -------------------------------------
@@ -120,10 +126,16 @@ Memory in the latch
    StrongARM outputs wired straight into NAND latch inputs saw a load that depended on the latch's state, so 2 mV inputs always resolved the same way. Inverter buffers and a NOR latch removed the memory.
 
 Retime delay spread
-   An rhigh and cap_cmim delay spread from 96 ns (fast) to 272 ns (slow) around 180 ns. A ramp from a 0.3/14 PMOS into 6.5 um by 6.5 um of cap_cmim gives 116 ns to 174 ns. The model takes the delay measured in each run.
+   An rhigh and cap_cmim delay spread from 96 ns (fast) to 272 ns (slow) around 180 ns. A ramp from a 0.3/14 PMOS into 6.5 um by 6.5 um of cap_cmim gave 116 ns to 174 ns, but it held the next gate in its high-gain region for tens of nanoseconds (see Rail excursions below). RETIME now follows four current-starved stages, each slow toward RETIME through a 0.3/6 limiter and fast back, loaded by a 2/2 NMOS gate. The model takes the delay measured in each run.
 
 Non-overlap gap
-   Minimum-length gates gave a PH1 to PH2 gap of 5 ns to 6 ns. Gates 5 um long give 28 ns to 46 ns.
+   Minimum-length gates gave a PH1 to PH2 gap of 5 ns to 6 ns, and gates 5 um long gave 28 ns to 46 ns. The reworked cell makes both phases from 0.45 um gates through a 0.3/1 inverter and a driver; the clocking bench reads 2.45 ns at slow and 1.76 ns at fast as the least gap from the end of PH1 to the start of PH2 over 300 cycles, against the project's row of 1 ns.
+
+Rail excursions and a floating stack node
+   Clock edges over- and undershot the rails by 0.3 V to 0.4 V, the inner node of a series stack in clockgen (RETIME_STACK) floated above VDD, and the RC ramp of the old RETIME delay held a gate in its high-gain region. A stop of the whole circuit at the slow and fast corners fell on such an edge, and a floating-point trap placed the first NaN in the MOS model, on the log of a negative number. clockgen, comparator and level_shift carried no wire load on their inner nodes. Each inner node now has 1 fF to 5 fF, each series stack opens its rail-side device first so that its inner node stays inside the rails, the level shifters' loads and the delay inverters are short enough not to feed their input edge through, and RETIME comes from the current-starved stages above. The clocking bench (runs of `signoff sim signoff/apptj.toml clocking` at slow and fast on this landing's cells, schematic) runs the three cells alone over 300 cycles, with no stop at either corner, watches all 47 of their nets, and reads the worst excursion beyond a net's own rail: 141 mV at slow and 197 mV at fast, against the project's row of 300 mV, a junction's forward drop at 125 C.
+
+Decision level in the clocking bench
+   The clocking bench drives V2 through 100 kOhm and 100 fF and VR through 700 kOhm and 1 pF, as int2 drives them. It reads the threshold that explains the most decisions: V2 - VR = +24.5 mV at slow and +36.6 mV at fast. The strobe's kickback lands on V2's 100 fF and VR's 1 pF unequally in this bench, which is a likely cause of the shift; the threshold was not traced further. No decision more than 20 mV from that threshold went the wrong way at either corner. In the modulator an offset at the comparator is divided by the gain of both integrators, and the whole circuit agrees with the model at every corner.
 
 Strobe kickback
    Each strobe kicks 10 fC to 20 fC into V2 and VR, about 10 mV to 20 mV on VR's 1 pF. The loop tolerates it, because it lands equally on both inputs.
@@ -132,16 +144,19 @@ Whole circuit
 -------------
 
 No operating point for the whole circuit
-   ngspice found no operating point for the whole sensor: gmin stepping went singular on the rhigh devices' inner nodes, and the fallback stalled in QA. The front end alone, and either integrator with it, converged. The sensor bench therefore powers the circuit up from 0 V over 500 us with RST held and the clock stopped. The core starts after about 125 us and settles to 0.01 % by 400 us. A converting run started from an operating point seeded with the powered-up node voltages did converge with a 1 TOhm shunt on every node, but it then stalled at the DAC edges, so the bench runs power-up and cycles as one transient.
+   ngspice found no operating point for the whole sensor: gmin stepping went singular on the rhigh devices' inner nodes, and the fallback stalled in QA. The front end alone, and either integrator with it, converged. The sensor bench therefore powers the circuit up from 0 V over 1000 us with RST held and the clock stopped. The core starts after about 125 us and settles to 0.01 % by 400 us. A converting run started from an operating point seeded with the powered-up node voltages did converge with a 1 TOhm shunt on every node, but it then stalled at the DAC edges, so the bench runs power-up and cycles as one transient.
 
 NPN self-heating
-   With the kit's self-heating network on, the thermal node received NaN and the operating point of the front end with both integrators failed. Every npn13G2 now runs with selft=0. Below 1 uW a unit heats by less than 10 mK, so the thermal network only hurt convergence.
+   With the kit's self-heating network on, the thermal node received NaN and the operating point of the front end with both integrators failed. Every npn13G2 of the schematics runs with selft=0. Below 1 uW a unit heats by less than 10 mK, so the thermal network only hurt convergence. The extracted core lists its NPNs without selft, so the kit's default (on) applies there; every bench runs on it as extracted (see Layout). On the extracted core the whole circuit first stopped in the counted window at typical; a floating-point trap placed the first invalid operation in the MOS model (a log of a negative number in a 0.3/3 keeper of the comparator's flip-flop), not in the NPN, and turning selft off on any group of NPNs only moved the stop. With the reworked clock cells and the restarted stretches below it converts at every corner.
 
 Time-step stalls in the whole circuit
-   With second-order Gear the whole circuit stalled in the NPNs at power-up and about 215 ns after a clock edge, where BS switches and the dumper's current collapses to its trickle. With first-order Gear it stalled instead in QA on CLKL edges, and once on the clock nets themselves. The front end alone, with BS toggling, and the clock cells alone ran through. First-order Gear with 1 fF on every node (cshunt, against wire loads of 10 fF to 50 fF) and trtol=20 ran the typical corner through. The same setting still stops at the slow corner (526.5 us, a CLKL edge) and at the fast corner (579.6 us). Looser reltol, a 5 fF or 10 fF shunt, the KLU solver, abstol of 10 pA and 50 Newton iterations a step each stopped at a clock or DAC edge at some corner. Those corners stay on the pending list.
+   With second-order Gear the whole circuit stalled in the NPNs at power-up and about 215 ns after a clock edge, where BS switches and the dumper's current collapses to its trickle. With first-order Gear it stalled instead on CLKL edges at the slow corner (526.5 us) and the fast corner (579.6 us). ngspice named QA only because its pointer to the last VBIC failure is never cleared; the solution turned to NaN in the MOS model first. Looser reltol, a 5 fF or 10 fF shunt, the KLU solver, abstol of 10 pA and 50 Newton iterations a step each only moved the stop. The circuit causes (rail excursions of the clock edges, a floating stack node, an RC ramp in a logic gate, and 200 um channels in start-up and trickle) are removed, but a single first-order run of the reworked circuit still stopped at typical (1082.75 us, schematic). The bench therefore powers up with first-order Gear and runs the reset and counted cycles as stretches of 32 cycles with second-order Gear, each restarted from every node voltage in the middle of PH1, where no clock edge is near, and one restart falls at the release. A stretch that stops is rerun from the same state for one period with first-order Gear and then continues; every retry is printed, and solver_stops counts them. On the extracted core, runs of `signoff sim signoff/apptj.toml sensor` at this landing needed no retry at typical and slow, 8 at fast and 7 at ff, 1.8 V, 125 C, and each gave the model's mu exactly; the typical, fast and ff runs came before the start-up fix below, which changes only the power-up, and the CI run's figures are in the README. One stop at slow, before the start-up fix, came from a core that had never started (see Reference start at the slow corner): its rerun stopped again, and a floating-point trap placed the first invalid operation in the MOS model of an extracted cascode, not in the NPN.
+
+Faster settings against a reference
+   The counted window runs second-order Gear with trtol=20 and a 200 ns step limit. A reference run at typical on the schematic, with trtol=7 and a 20 ns step limit from the same release state, gave the same 256-cycle average (mu = 0.48047, 123 ones) as the run solver, with 1708 s of CPU against 1091 s. Both runs restarted at the same moments and neither needed a retry. A comparison with one unbroken run cannot be made, because that run stops at typical too; the reference stands in for it.
 
 Run time
-   A first sensor deck with a 5 ns maximum step, first-order Gear and reltol=1e-4 took 19 s for each clock cycle, about 85 minutes for a corner. The step limit, the power-up without clock and the eased tolerances bring the cycles down to the time recorded in the README.
+   A first sensor deck with a 5 ns maximum step, first-order Gear and reltol=1e-4 took 19 s for each clock cycle, about 85 minutes for a corner, and the first landing still took 11 s a cycle. Second-order Gear in the counted window, the supply ramp in 50 straight segments and the leaner clock cells bring a corner to the CPU time recorded in the README, which is still above the target of 10 minutes.
 
 Layout
 ------
