@@ -10,7 +10,7 @@ ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 
 from benches.measure import MeasureError, crossings, logic_at, read_wrdata, value_at  # noqa: E402
-from benches.simulate import STDCELLS, setting, stretches, subckt_nets  # noqa: E402
+from benches.simulate import STDCELLS, clock_and_reset, quiet_before, run_settings, stretches, subckt_nets  # noqa: E402
 
 PERIOD = 3.125e-6
 RAMP = 10e-6
@@ -90,15 +90,7 @@ def circuit(header, netlist, start):
     else:
         lines += ["vdd vdd 0 {vdd}", "vddd vddd 0 {vdd_core}", "vdrive vdrive 0 {vdd_core}"]
 
-    # CLKL rises at FIRST_EDGE and every period after it; a later stretch starts a quarter period in
-    if start < FIRST_EDGE:
-        lines.append(f"vclk clk_n 0 pulse({{vdd_core}} 0 {FIRST_EDGE - start:.9g} {EDGE} {EDGE} {PERIOD / 2 - EDGE} {PERIOD})")
-    else:
-        lines.append(f"vclk clk_n 0 pulse(0 {{vdd_core}} {PERIOD / 4:.9g} {EDGE} {EDGE} {PERIOD / 2 - EDGE} {PERIOD})")
-    if start < release:
-        lines.append(f"vrst rst_n 0 pwl(0 0 {release - start:.9g} 0 {release - start + EDGE:.9g} {{vdd_core}})")
-    else:
-        lines.append("vrst rst_n 0 {vdd_core}")
+    lines += clock_and_reset(start, FIRST_EDGE, release, PERIOD, EDGE)
     points = " ".join(f"{moment:.9g} {volts:.6g}" for moment, volts in v2_points(start))
     lines += ["* CLKL and RSTL from kit inverters, BSL into one",
               "xclkl clkl clk_n vdrive 0 sg13g2_inv_1", "xrstl rstl rst_n vdrive 0 sg13g2_inv_1",
@@ -119,12 +111,6 @@ def circuit(header, netlist, start):
               "xbsp bs_n bs vdd vdd sg13_hv_pmos w=1u l=0.5u", "xbsn bs_n bs 0 0 sg13_hv_nmos w=1u l=0.5u",
               "xbsd vdd bs vdd vdd sg13_hv_pmos w=2u l=0.5u"]
     return lines
-
-
-def quiet_before(moment):
-    """The last moment in the middle of PH1 at least a quarter period before the given one."""
-    cycles = np.floor((moment - FIRST_EDGE) / PERIOD - 0.5)
-    return FIRST_EDGE + (cycles + 0.25) * PERIOD
 
 
 def plan():
@@ -211,17 +197,13 @@ def excursion(time, columns, nets, vdd, vdd_core):
 
 
 def main():
-    folder = Path(setting("clocking", "SIGNOFF_DIR")).resolve()
-    header = Path(setting("clocking", "SIGNOFF_HEADER")).resolve()
-    netlist = Path(setting("clocking", "SIGNOFF_NETLIST")).resolve()
-    vdd = float(setting("clocking", "SIGNOFF_VDD"))
-    vdd_core = float(setting("clocking", "SIGNOFF_VDD_CORE"))
+    folder, header, netlist, vdd, vdd_core = run_settings("clocking")
 
     nets = probed_nets(netlist.read_text())
     keep = PROBES + [f"v({net})" for net in nets if f"v({net})" not in PROBES]
     print(f"clocking: {CYCLES} cycles of the clock cells and the comparator, {len(nets)} nets watched", flush=True)
     table, cpu, stops = stretches(folder, "clocking", plan(), lambda start: circuit(header, netlist, start), keep,
-                                  DRIVEN, quiet_before, PERIOD)
+                                  DRIVEN, lambda moment: quiet_before(moment, FIRST_EDGE, PERIOD), PERIOD)
     print(f"clocking: transient took {cpu:.0f} s of CPU", flush=True)
     np.savetxt(folder / "waves.txt", np.column_stack([value for column in table[:, 1:len(PROBES) + 1].T
                                                       for value in (table[:, 0], column)]))

@@ -13,7 +13,7 @@ ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 
 from benches.measure import MeasureError, crossings, logic_at, read_wrdata, value_at  # noqa: E402
-from benches.simulate import STDCELLS, ngspice, printed, setting, stretches  # noqa: E402
+from benches.simulate import STDCELLS, clock_and_reset, ngspice, printed, quiet_before, run_settings, stretches  # noqa: E402
 from model.modulator import Loop, Start, dac_step_volts, predict  # noqa: E402
 from model.reading import temperature_c  # noqa: E402
 
@@ -102,21 +102,7 @@ def sources(start):
                  supply_ramp("vdrive", "vdrive", "vdd_core")]
     else:
         lines = ["vdd vdd 0 {vdd}", "vddd vddd 0 {vdd_core}", "vdrive vdrive 0 {vdd_core}"]
-
-    # CLKL rises at FIRST_EDGE and every period after it; a later segment starts a quarter period in
-    if start < FIRST_EDGE:
-        lines.append(f"vclk clk_n 0 pulse({{vdd_core}} 0 {FIRST_EDGE - start:.9g} {EDGE} {EDGE} {PERIOD / 2 - EDGE} {PERIOD})")
-    else:
-        lines.append(f"vclk clk_n 0 pulse(0 {{vdd_core}} {PERIOD / 4:.9g} {EDGE} {EDGE} {PERIOD / 2 - EDGE} {PERIOD})")
-
-    # RSTL falls at the release
-    if start < release:
-        lines.append(f"vrst rst_n 0 pwl(0 0 {release - start:.9g} 0 {release - start + EDGE:.9g} {{vdd_core}})")
-    elif start == release:
-        lines.append(f"vrst rst_n 0 pwl(0 0 {EDGE} {{vdd_core}})")
-    else:
-        lines.append("vrst rst_n 0 {vdd_core}")
-    return lines
+    return lines + clock_and_reset(start, FIRST_EDGE, release, PERIOD, EDGE)
 
 
 def boundaries():
@@ -145,12 +131,6 @@ def circuit(header, netlist, start):
             "fvdd charge 0 vdd 1", "fvddd charge 0 vddd 1", f"ccharge charge 0 {CHARGE_SCALE}"]
 
 
-def quiet_before(moment):
-    """The last moment in the middle of PH1 at least a quarter period before the given one."""
-    cycles = np.floor((moment - FIRST_EDGE) / PERIOD - 0.5)
-    return FIRST_EDGE + (cycles + 0.25) * PERIOD
-
-
 def transient(folder, header, netlist, solver):
     """Power-up with RST held and the clock stopped, then the reset and counted cycles.
 
@@ -167,7 +147,7 @@ def transient(folder, header, netlist, solver):
     else:
         plan = [(times[1], "power_up"), (times[2], "run")] + [(end, solver) for end in times[3:]]
     table, cpu, stops = stretches(folder, "sensor", plan, lambda start: circuit(header, netlist, start), PROBES,
-                                  DRIVEN, quiet_before, PERIOD,
+                                  DRIVEN, lambda moment: quiet_before(moment, FIRST_EDGE, PERIOD), PERIOD,
                                   single=solver == "single", max_stops=MAX_STOPS)
     np.savetxt(folder / "waves.txt", np.column_stack([value for column in table[:, 1:].T for value in (table[:, 0], column)]))
     return cpu, stops
@@ -226,11 +206,7 @@ def analyse(waves, point, vdd, vdd_core):
 
 
 def main():
-    folder = Path(setting("sensor", "SIGNOFF_DIR")).resolve()
-    header = Path(setting("sensor", "SIGNOFF_HEADER")).resolve()
-    netlist = Path(setting("sensor", "SIGNOFF_NETLIST")).resolve()
-    vdd = float(setting("sensor", "SIGNOFF_VDD"))
-    vdd_core = float(setting("sensor", "SIGNOFF_VDD_CORE"))
+    folder, header, netlist, vdd, vdd_core = run_settings("sensor")
     solver = os.environ.get("SENSOR_SOLVER", "run")
     if solver not in ("run", "reference", "single"):
         raise SystemExit(f"sensor: SENSOR_SOLVER must be run, reference or single, not {solver!r}")

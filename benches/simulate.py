@@ -28,6 +28,14 @@ def setting(bench, name):
     return value
 
 
+def run_settings(bench):
+    """The run folder, header, netlist, supply and core supply that signoff passes to a command bench."""
+    folder = Path(setting(bench, "SIGNOFF_DIR")).resolve()
+    header = Path(setting(bench, "SIGNOFF_HEADER")).resolve()
+    netlist = Path(setting(bench, "SIGNOFF_NETLIST")).resolve()
+    return folder, header, netlist, float(setting(bench, "SIGNOFF_VDD")), float(setting(bench, "SIGNOFF_VDD_CORE"))
+
+
 STOPPED = re.compile(r"Timestep too small; time = (\S+),")
 
 
@@ -52,6 +60,31 @@ def ngspice(deck, folder, bench, stops=False):
     if done.returncode != 0 or FAILED.search(text):
         raise SystemExit(f"{bench}: ngspice failed on {deck.name}; see {log}")
     return (text, cpu, None) if stops else (text, cpu)
+
+
+def clock_and_reset(start, first_edge, release, period, edge):
+    """The sources of CLK_N and RST_N as seen from a stretch that starts at the given time.
+
+    CLKL rises at first_edge and every period after it, and a later stretch
+    starts a quarter period in. RSTL falls at the release.
+    """
+    if start < first_edge:
+        lines = [f"vclk clk_n 0 pulse({{vdd_core}} 0 {first_edge - start:.9g} {edge} {edge} {period / 2 - edge} {period})"]
+    else:
+        lines = [f"vclk clk_n 0 pulse(0 {{vdd_core}} {period / 4:.9g} {edge} {edge} {period / 2 - edge} {period})"]
+    if start < release:
+        lines.append(f"vrst rst_n 0 pwl(0 0 {release - start:.9g} 0 {release - start + edge:.9g} {{vdd_core}})")
+    elif start == release:
+        lines.append(f"vrst rst_n 0 pwl(0 0 {edge} {{vdd_core}})")
+    else:
+        lines.append("vrst rst_n 0 {vdd_core}")
+    return lines
+
+
+def quiet_before(moment, first_edge, period):
+    """The last moment in the middle of PH1 at least a quarter period before the given one."""
+    cycles = np.floor((moment - first_edge) / period - 0.5)
+    return first_edge + (cycles + 0.25) * period
 
 
 def printed(text, name, bench):

@@ -67,7 +67,7 @@ Fold sinks and cascodes at the corners
    The NMOS cascodes took their gate from a 2u/12u diode, which sits in strong inversion at fast while the sinks and cascodes stay in weak inversion, so the fold nodes did not track them. The sinks had 49.2 mV to 60.1 mV over VDSsat at slow (5 of 40 samples under 50 mV) and the cascodes 8.5 mV at fast, and MC2 -2.7 mV once every device was measured. The cascode gate now comes from a replica cascode (MCB) on 20 R1 segments carrying IPTAT, so the fold nodes sit at 5 dVBE, 0.20 V at -40 C and 0.35 V at 125 C. This is PTAT like the sinks' VDSsat in weak and moderate inversion, and independent of the rhigh corner. The sinks moved to 20u/14u and MS to 7u/5u, which raises MIRROR and STAGE1 so that the cascodes keep their room at fast. The least margin is now 66.7 mV at slow over the 40 samples (int1's sinks), and 109 mV at fast on either supply (MC2).
 
 Offset of int1
-   VG - NB had a sigma of 2.7 mV at slow, mostly from the 20u/2u sinks at gm/ID near 29, and it adds straight to VBE across R2. With the sinks at 20u/14u (gm/ID 16 at slow, 8 at fast) and the input pair at 40u/4u, the headroom bench reads a sigma of 0.80 mV over the 40 slow samples, from -2.02 mV to +1.57 mV (int1_offset_mv, signed). int1 still draws seven IPTAT units.
+   VG - NB had a sigma of 2.7 mV at slow, mostly from the 20u/2u sinks at gm/ID near 29, and it adds straight to VBE across R2. With the sinks at 20u/14u (gm/ID 16 at slow, 8 at fast) and the input pair at 40u/4u, the headroom bench read a sigma of 0.80 mV over the 40 slow samples on the schematic core, from -2.02 mV to +1.57 mV (int1_offset_mv, signed), and in the CI run of this landing on the extracted core a sigma of 0.93 mV, from -1.59 mV to +2.63 mV. int1 still draws seven IPTAT units.
 
 Floating sampling capacitor at time zero
    With PH1 and PH2 both low at time zero both plates of Cs floated and the operating point failed. The integrator benches start with PH1 high.
@@ -183,28 +183,28 @@ C_FB                      cmim PCell of 18.2 um x 18.2 um. The top plate reaches
                           a via stack from the follower's source line.
 ========================= ==========================================================================================================
 
-Each gap between two NPN rows carries three metal-2 tracks in the order C1, MID_IADC, C2, so C1 and C2 see the same neighbours and the same length of wire. E1 runs on metal 4 over each row's emitters, and NB on metal 1 along each row's bases to buses at both ends. The QB emitters reach VSS on metal-3 tracks tied to both sides of the substrate ring. The net names that the testbenches probe are labelled on metal: E1, MID_C1, MID_C2, MID_IADC, MID_PC and R1_1 to R1_3, besides the ten ports.
+Each gap between two NPN rows carries three metal-2 tracks in the order C1, MID_IADC, C2, so C1 and C2 see the same neighbours and the same length of wire. E1 runs on metal 4 over each row's emitters, and NB on metal 1 along each row's bases to buses at both ends. The QB emitters reach VSS on metal-3 tracks tied to both sides of the substrate ring. The net names that the testbenches probe are labelled on metal: E1, MID_C1, MID_C2, MID_IADC, MID_PC and R1_1 to R1_3, besides the eleven ports.
 
 The dummies are in cells/core.sch as well, with every terminal on one rail. They carry no current in the schematic, and LVS drops them as shorted devices.
 
 Results
 ~~~~~~~
 
-All figures below come from `signoff run signoff/core.toml` on the extracted layout.
+All figures below come from `signoff run signoff/core.toml` on the extracted layout, in the CI run of this landing.
 
 =========================================================== ==========================================
 check                                                       result
 =========================================================== ==========================================
 DRC, kit KLayout deck                                       no violation
-LVS                                                         64 devices and 10 ports match
+LVS                                                         64 devices and 11 ports match
 area                                                        8008 um² (104.8 um x 76.4 um)
-frontend_ratio_extracted at -40, 27, 125 C, typical         0.020, 0.020, 0.022 %
-frontend_ratio_extracted at -40, 27, 125 C, slow            0.028, 0.029, 0.030 %
-frontend_ratio_extracted at -40, 27, 125 C, fast            0.015, 0.015, 0.016 %
+frontend_ratio_extracted at -40, 27, 125 C, typical         0.019, 0.020, 0.023 %
+frontend_ratio_extracted at -40, 27, 125 C, slow            0.027, 0.029, 0.032 %
+frontend_ratio_extracted at -40, 27, 125 C, fast            0.014, 0.014, 0.018 %
 planted fault (QB emitter via missing)                      caught by LVS
 =========================================================== ==========================================
 
-The extracted wiring totals 484 fF. The table compares each net that had a wire-load estimate in the schematic with the extraction (`signoff extract signoff/core.toml core`), all coupling included.
+The extracted wiring totals 494 fF in that run. The table compares each net that had a wire-load estimate in the schematic with an earlier extraction of the layout (`signoff extract signoff/core.toml core`, before the R1N port and the wider PC diode, 484 fF in all), all coupling included.
 
 ====== ============ ========= =====================================================================
 net    extracted    estimate  main part
@@ -247,7 +247,7 @@ Gate area counted as wiring
    The kit's Magic extraction rules give every poly area, gates included, 87 aF/um² to the substrate or well. The MOS models carry the gate capacitance already, so the extracted netlist counts it twice: about 122 fF on PG, 18 fF on FG, 10 fF on PC and 5 fF on DB. The error lies on the safe side and is left in.
 
 Self-heating in the extracted NPNs
-   The extracted netlist lists each npn13G2 with nx=1 only, so the kit's default selft=1 applies where the schematic has selft=0. With the core's layout key in a copy of apptj.toml, the frontend, stability and start-up testbenches ran on the extracted core at typical and the headroom testbench at slow, and the front end alone runs at all three corners with the figures above. The whole-circuit testbench has not been run on the extracted core.
+   The extracted netlist lists each npn13G2 with nx=1 only, so the kit's default selft=1 applies where the schematic has selft=0. apptj.toml gives the core its layout, so every bench, the whole circuit included, runs on the extracted core with self-heating on in the core's NPNs, and every row holds at every corner it names in the CI run of this landing (README).
 
 Floating resistor bodies
    The extraction gives each rhigh segment a body node of its own, which holds about 9 fF to VSS and connects to nothing. R1's capacitance to the substrate is therefore missing from the simulation. A 25 kOhm segment with 9 fF has its pole near 700 MHz, far above every loop of the front end.

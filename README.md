@@ -21,39 +21,64 @@ apptj is a die-temperature sensor IP for power-management chips on IHP SG13G2. A
 
 ## Results
 
-Every figure below is from the schematic (xschem netlists with the kit's junction areas and the cells' estimated wire loads), at this landing. The whole-circuit rows come from the CI run of `signoff run signoff/apptj.toml`, and the block rows from `signoff sim signoff/apptj.toml BENCH --corner CORNER` with the same decks. The corners are typical (tt, 1.8 V, 27 C), slow (ss, 1.8 V, -40 C, wcs resistors, capacitors and HBTs) and fast (ff, 2.2 V, 125 C, bcs). Rows that are not met stand in signoff/pending with their reason.
+Every figure below comes from the CI run of `.ci/run` on a clean clone of this landing: `signoff run signoff/apptj.toml` and `signoff run signoff/core.toml`. Every bench simulates the core from its extracted layout (Magic extraction of layout/core.tcl, wiring capacitance included) and the other cells from their xschem schematics with estimated wire loads. The corners are typical (tt, 1.8 V, 27 C), slow (ss, 1.8 V, -40 C, wcs resistors, capacitors and HBTs) and fast (ff, 2.2 V, 125 C, bcs). Rows that are not met stand in signoff/pending with their reason.
 
 | row | limit | typical | slow | fast | source |
 |---|---|---|---|---|---|
-| frontend_ratio, \|IADC·R1/dVBE - 1\| at -40, 27, 125 C | ≤ 0.2 % | 0.020, 0.020, 0.021 % | 0.028, 0.029, 0.030 % | 0.015, 0.015, 0.016 % | schematic, frontend bench |
-| yield_headroom, least VDS - VDSsat, 40 samples | ≥ 50 mV | | 75.1 mV | | schematic, headroom bench |
-| yield_iadc, 40 samples | ≤ 1 % | | 1.53 %, not met (6 of 40 above 1 %) | | schematic, headroom bench |
-| bias_loop_stability (bias loop at PG; base follower at its gate) | ≥ 45 deg | 69.3; 91.9 deg | 68.2; 92.9 deg | 69.4; 91.6 deg | schematic, stability bench |
-| integrator_stability | ≥ 45 deg | 81.5 deg | 82.2 deg | 77.8 deg | schematic, stability bench |
-| second_integrator_stability | ≥ 45 deg | 73.4 deg | 78.1 deg | 70.1 deg | schematic, stability bench |
-| startup, worst IPTAT error after a 1 ms ramp and a held-off core | ≤ 1 % | 6e-5 % | 1e-4 % | 1e-5 % | schematic, startup bench |
-| startup_vce | ≤ 1.5 V | 1.12 V | 1.38 V | 0.99 V | schematic, startup bench |
-| sensor_agreement_typical, 256-cycle μ of the transistors against the model | ≤ 0.01 | μ = 0.48047, model 0.48047, error 0.000 | | | schematic, sensor bench (whole circuit, 8 reset and 256 counted cycles) |
-| sensor_agreement | ≤ 0.02 | as above | no figure: ngspice stops at 526.5 us | no figure: ngspice stops at 579.6 us | schematic, sensor bench |
-| supply_current at 1.8 V | ≤ 10 µA | 6.95 µA | | | schematic, sensor bench |
-| npn_vce while converting | ≤ 1.5 V | 1.11 V | no figure | no figure | schematic, sensor bench |
+| frontend_ratio, \|IADC·R1/dVBE - 1\| at -40, 27, 125 C, worse DAC state | ≤ 0.2 % | 0.019, 0.020, 0.023 % | 0.027, 0.029, 0.032 % | 0.014, 0.014, 0.018 % | extracted core, frontend bench (also frontend_ratio_extracted in core.toml) |
+| yield_headroom, least VDS - VDSsat of every source and cascode, 40 samples | ≥ 50 mV | | 66.3 mV | | extracted core, headroom bench |
+| yield_iadc, 40 samples | ≤ 1 % | | 0.921 % | | extracted core, headroom bench |
+| int1's offset VG - NB, 40 samples (printed for the model) | | | σ 0.93 mV, -1.59 to +2.63 mV | | extracted core, headroom bench |
+| headroom_fast, at 1.8 V and 2.2 V | ≥ 50 mV | | | 109.9 mV, 109.9 mV | extracted core, headroom bench |
+| bias_loop_stability (bias loop opened at the amplifier's output) | ≥ 45 deg | 82.9 deg | 83.9 deg | 77.9 deg | extracted core, stability bench |
+| follower_loop_stability (opened at FG) | ≥ 45 deg | 91.3 deg | 92.5 deg | 90.7 deg | extracted core, stability bench |
+| bias_loop_step, overshoot of C1 after a 1 mV offset step | ≤ 5 % | 0.59 % | 0.29 % | 1.74 % | extracted core, stability bench |
+| integrator_stability | ≥ 45 deg | 80.3 deg | 85.8 deg | 69.4 deg | extracted core, stability bench |
+| second_integrator_stability | ≥ 45 deg | 73.4 deg | 78.1 deg | 70.2 deg | extracted core, stability bench |
+| second_integrator_paths | ≥ 0 | 0.501 | 0.490 | 0.499 | extracted core, int2 bench |
+| startup, worst IPTAT error after a 1 ms ramp and a held-off core | ≤ 1 % | 2e-14 % | 1.0e-4 % | 1.4e-5 % | extracted core, startup bench |
+| startup_vce | ≤ 1.5 V | 1.11 V | 1.36 V | 0.91 V | extracted core, startup bench |
+| comparator_decisions over 300 cycles | 0 | 0 | 0 | 0 | schematic, clocking bench |
+| phase_nonoverlap | ≥ 1 ns | 2.33 ns | 2.45 ns | 1.76 ns | schematic, clocking bench |
+| clock_rail_excursion | ≤ 300 mV | 157 mV | 141 mV | 197 mV | schematic, clocking bench |
+| sensor_agreement_typical, 256-cycle μ of the transistors against the model | ≤ 0.01 | μ = 0.48047, model 0.48047 | | | extracted core, sensor bench (whole circuit, 8 reset and 256 counted cycles) |
+| sensor_agreement | ≤ 0.02 | error 0 | μ = 0.71875, model 0.71875 | μ = 0.27734, model 0.27734 | extracted core, sensor bench |
+| sensor_agreement_fast_low_supply (ff, 1.8 V, 125 C) | ≤ 0.02 | | | μ = 0.27734, model 0.27734 | extracted core, sensor bench |
+| supply_current at 1.8 V | ≤ 10 µA | 7.03 µA | | | extracted core, sensor bench |
+| npn_vce while converting | ≤ 1.5 V | 1.21 V | 1.37 V | 1.27 V (1.11 V at 1.8 V) | extracted core, sensor bench |
+| V1 over the counted window (least, greatest) | | 0.54, 1.13 V | 0.68, 1.00 V | 0.23, 1.43 V (0.22, 1.42 V at 1.8 V) | extracted core, sensor bench |
 | temperature, resolution, bitstream range, supply sensitivity | | | | | not built yet: the model bench |
 | decimator bench, reset, routing, slack | | | | | not built yet: the decimator and its flow |
 
-At typical the bench measured ICTAT/IADC = 0.4884 from the front end's operating point and a release state of x1 = -1.86 DAC steps (V1 below VR). The model, started from that state with the measured DAC delay (167 ns) and PH2-to-strobe gap (45 ns), predicts the same 123 ones in 256 cycles as the transistors. The untrimmed reading of that window is 29.9 C at 27 C. The one-point trim is part of the error model, which is not built yet.
+The drawn core (`signoff run signoff/core.toml`, same CI run): DRC with the kit's KLayout deck finds no violation, LVS matches 64 devices and 11 ports, the area is 8008 µm² (104.8 µm x 76.4 µm) with 494 fF of extracted wiring, and the planted layout fault (a missing via on a QB emitter) is caught by LVS. The planted circuit fault of apptj.toml (the bias amplifier's nulling resistor shorted) is caught by the stability bench: the bias loop's margin falls to 11.2 to 21.7 degrees.
 
-The whole-circuit transient at one corner (a 500 us power-up, 8 reset and 256 counted cycles) took 3033 s of CPU on one thread, against about 4 minutes planned. The CI run of .ci/run on eight cores took 51 minutes of wall time, against 30 minutes planned, because that transient sets it. Both figures come from the CI run of this landing. The slow and fast corners stop in ngspice after 2 to 5 minutes (see signoff/pending).
+![core layout](doc/core_layout.png)
+
+At typical the bench measured ICTAT/IADC = 0.4884 from the front end's operating point and a release state of x1 = -1.85 DAC steps with BS = 1. The model, started from that state with the measured DAC delay (55 ns) and PH2-to-strobe gap (2.6 ns), predicts the same 123 ones in 256 cycles as the transistors. The untrimmed reading of that window is 29.9 C at 27 C. The one-point trim is part of the error model, which is not built yet.
+
+Run time, from the same CI run on a machine with two cores: `make test` took 2140 s (35.7 minutes) of wall time, against 30 minutes planned. The whole-circuit transient (a 1000 us power-up, 8 reset and 256 counted cycles, run as restartable stretches) took this much CPU on one thread at each corner, with the number of stretches that ngspice gave up and that were rerun with first-order Gear:
+
+| corner | CPU time | reruns |
+|---|---|---|
+| typical | 1732 s (28.9 min) | 1 |
+| slow | 1817 s (30.3 min) | 0 |
+| fast | 1950 s (32.5 min) | 8 |
+| ff, 1.8 V, 125 C | 1878 s (31.3 min) | 7 |
+
+These miss the target of 10 minutes a corner. Sign-off ran the four corners at once on two cores, which inflates CPU time: alone with one other run, the same transient took 1144 s at typical and 1346 s at ff, 1.8 V (runs of `signoff sim signoff/apptj.toml sensor` before the start-up fix, which changes only the power-up).
 
 ## Use
 
-You need the IHP SG13G2 PDK under `$PDK_ROOT`, ngspice, xschem, Python 3 with the packages in requirements.txt, and `signoff`, the sign-off tool that judges every row of the specification. Only a run whose last line is `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that every failing item stands on the pending list (signoff/pending), which CI prints.
+You need the IHP SG13G2 PDK under `$PDK_ROOT`, ngspice, xschem, Magic, KLayout and Netgen, Python 3 with the packages in requirements.txt, and `signoff`, the sign-off tool that judges every row of the specification. Only a run whose last line is `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that every failing item stands on the pending list (signoff/pending), which CI prints.
 
 ```
+make test          # netlists, the core layout, unit tests, then signoff run on every configuration in signoff/
 make sensor        # the whole circuit at the typical corner: prints mu, the model's mu and the reading
-make test          # netlists, unit tests, then signoff run on every configuration in signoff/
+make layout        # draws the core in Magic into build/gds/core.gds
+make crossed       # every block bench once at the crossed corners of corners/crossed.toml, outside CI
 ```
 
-`make sensor CORNER=slow` runs another corner. `make netlist` only writes the xschem netlists into build/netlist.
+`make sensor CORNER=slow` runs another corner. `make netlist` only writes the xschem netlists into build/netlist. .ci/run installs what it needs and runs `make test`.
 
 ## Ports
 
@@ -66,6 +91,8 @@ make test          # netlists, unit tests, then signoff run on every configurati
 | RSTL | input | VDDD | reset, active high: shorts both integrators |
 | BSL | output | VDDD | bitstream, μ = VBE/(25·dVBE) |
 
+The core cell has two ports besides those the front end uses: FG, the follower's gate, and R1N, the low end of R1. cells/frontend.spice joins FG to C2 and R1N to VSS; the benches use them to open the follower loop and to read R1's own current. Neither is a port of the IP.
+
 Hold RSTL high for at least 8 clock cycles after the supplies are up. Release it away from a rising CLKL edge.
 
 ## Files
@@ -73,8 +100,10 @@ Hold RSTL high for at least 8 clock cycles after the supplies are up. Release it
 | folder | contents |
 |---|---|
 | cells | leaf cells as xschem schematics and symbols, and the SPICE levels above them (frontend.spice, sensor.spice) |
-| benches | ngspice decks and the command benches (sensor.py, stability.py) that signoff runs |
+| layout | the core's layout script for Magic (core.tcl), the kit PCells it reads (pcells.py) and the picture script (png.py) |
+| benches | ngspice decks and the command benches (sensor.py, clocking.py, stability.py) that signoff runs |
 | model | the modulator model and the front-end relations, in Python |
-| signoff | the sign-off configuration, the locked limits and the pending list |
-| doc | the design review and the design notes |
-| tests | unit tests of the model and of the benches' measurements |
+| signoff | the sign-off configurations (apptj.toml, core.toml), the locked limits and the pending list |
+| corners | the crossed corners, run outside CI by `make crossed` |
+| doc | the design review, the design notes and the picture of the core's layout |
+| tests | unit tests of the model and of the benches' measurements, and the planted faults |
