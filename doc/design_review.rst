@@ -85,7 +85,7 @@ The plan was reviewed before any circuit was drawn, by hand calculation on the k
    * - S1
      - The whole circuit stopped at the slow and fast corners with 'timestep too small'. The solution turned to NaN first in the MOS model (a log of a negative number in PSP103), not in the NPN. Clock edges over- and undershot the rails by 0.3 V to 0.4 V, a floating stack node in clockgen sat above VDD, the RETIME delay held a gate in its high-gain region on a slow RC ramp, and 0.5/200 PMOS pairs in dac and startup went to -9 V at their midpoints during the supply ramp.
      - high
-     - Wire loads on every inner node of the clock cells, stack devices that open in an order that keeps the inner node inside the rails, RETIME from four current-starved stages, and the start-up threshold and trickle from devices of ordinary size. Stops remain at the fast corner, so the counted window runs in stretches restarted in the middle of PH1, and a stretch that stops is rerun for one period with first-order Gear from the same state; every retry is printed (solver_stops).
+     - Wire loads on every inner node of the clock cells, stack devices that open in an order that keeps the inner node inside the rails, RETIME from four current-starved stages, and the start-up threshold and trickle from devices of ordinary size. Stops remain (8 at fast, 7 at ff and 1.8 V, 1 at typical in the CI run), so the counted window runs in stretches restarted in the middle of PH1, and a stretch that stops is rerun for one period with first-order Gear from the same state; every retry is printed (solver_stops).
      - clocking bench (clock_rail_excursion, phase_nonoverlap, comparator_decisions); sensor bench at every corner and at ff, 1.8 V (sensor_agreement, sensor_agreement_fast_low_supply)
    * - S2
      - The whole-circuit run cost 11 s of CPU a clock cycle with first-order Gear at reltol 1e-4.
