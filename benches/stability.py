@@ -1,9 +1,7 @@
 #!/usr/bin/env python3
 """apptj loop stability bench"""
 
-import os
 import re
-import subprocess
 import sys
 from pathlib import Path
 
@@ -11,6 +9,7 @@ ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 
 from benches.measure import MeasureError, middlebrook, phase_margin, read_wrdata, step_response, worst  # noqa: E402
+from benches.simulate import ngspice, setting  # noqa: E402
 
 # A loop is opened at a block's output port in the bench (output), at its
 # input port (input), or at one gate inside a copy of a cell (gate). The
@@ -88,13 +87,6 @@ voffset c2_offset c2 dc 0 pwl(0 0 100u 0 101u 1m)
 """
 
 
-def setting(name):
-    value = os.environ.get(name)
-    if not value:
-        raise SystemExit(f"stability: {name} is not set; run this bench through signoff")
-    return value
-
-
 def opened(netlist, cell, device):
     """A copy of the cell whose device takes its gate from a new port LOOP_IN.
 
@@ -160,8 +152,8 @@ def deck(netlist, name):
         body, forward, driven, copy = cut_at_gate(body, netlist, where, what)
     else:
         body, forward, driven, copy = cut_at_port(body, netlist, where, what, output=kind == "output")
-    lines = [f"* stability bench: {name} loop", f".include {setting('SIGNOFF_HEADER')}",
-             f".include {setting('SIGNOFF_NETLIST')}", copy, body, OPERATING_POINT,
+    lines = [f"* stability bench: {name} loop", f".include {setting('stability', 'SIGNOFF_HEADER')}",
+             f".include {setting('stability', 'SIGNOFF_NETLIST')}", copy, body, OPERATING_POINT,
              "* probe: voltage, then current injection",
              f"vprobe {forward} {driven} dc 0 ac 1",
              f"iprobe 0 {driven} dc 0 ac 0",
@@ -183,8 +175,8 @@ def deck(netlist, name):
 def step_deck():
     if AMPLIFIER not in FRONTEND:
         raise SystemExit("stability: the front-end context has no bias amplifier to step")
-    lines = ["* stability bench: bias loop step", f".include {setting('SIGNOFF_HEADER')}",
-             f".include {setting('SIGNOFF_NETLIST')}", FRONTEND.replace(AMPLIFIER, STEP), OPERATING_POINT,
+    lines = ["* stability bench: bias loop step", f".include {setting('stability', 'SIGNOFF_HEADER')}",
+             f".include {setting('stability', 'SIGNOFF_NETLIST')}", FRONTEND.replace(AMPLIFIER, STEP), OPERATING_POINT,
              ".control", "set num_threads=1",
              "tran 0.1u 600u",
              "if vecmax(time) < 599u", "echo \"error: the transient stopped early\"", "end",
@@ -197,15 +189,12 @@ def step_deck():
 def simulate(folder, name, text):
     path = folder / f"{name}.sp"
     path.write_text(text)
-    done = subprocess.run(["ngspice", "-b", path.name], cwd=folder, capture_output=True, text=True)
-    (folder / f"{name}.log").write_text(done.stdout + done.stderr)
-    if done.returncode != 0 or re.search(r"(?im)^\s*error|simulation interrupted|no such vector", done.stdout + done.stderr):
-        raise SystemExit(f"stability: ngspice failed on {name}; see {folder / (name + '.log')}")
+    ngspice(path, folder, "stability")
 
 
 def main():
-    folder = Path(setting("SIGNOFF_DIR")).resolve()
-    netlist = Path(setting("SIGNOFF_NETLIST")).read_text()
+    folder = Path(setting("stability", "SIGNOFF_DIR")).resolve()
+    netlist = Path(setting("stability", "SIGNOFF_NETLIST")).read_text()
     margins = {}
     for name in LOOPS:
         print(f"stability: {name} loop", flush=True)
