@@ -65,7 +65,7 @@ Run time, from the same CI run on a machine with two cores: `make test` took 182
 | fast | 1633 s (27.2 min) | 8 |
 | ff, 1.8 V, 125 C | 1560 s (26.0 min) | 7 |
 
-These miss the target of 10 minutes a corner. Sign-off ran the four corners at once on two cores, which inflates CPU time: with one other run beside it, the same transient took 1144 s at typical and 1346 s at ff, 1.8 V (runs of `signoff sim signoff/apptj.toml sensor` before the start-up fix, which changes only the power-up).
+These miss the target of 10 minutes a corner. Sign-off ran the four corners at once on two cores, which inflates CPU time: with one other run beside it, the same transient took 1144 s at typical and 1346 s at ff, 1.8 V (runs of `signoff sim signoff/apptj.toml sensor` on the extracted core, before the start-up fix, which changes only the power-up).
 
 ## Use
 
