@@ -56,14 +56,14 @@ The drawn core (`signoff run signoff/core.toml`, same CI run): DRC with the kit'
 
 At typical the bench measured ICTAT/IADC = 0.4884 from the front end's operating point and a release state of x1 = -1.85 DAC steps with BS = 1. The model, started from that state with the measured DAC delay (55 ns) and PH2-to-strobe gap (2.6 ns), predicts the same 123 ones in 256 cycles as the transistors. The untrimmed reading of that window is 29.9 C at 27 C. The one-point trim is part of the error model, which is not built yet.
 
-Run time, from the same CI run on a machine with two cores: `make test` took 1820 s (30.3 minutes) of wall time, against 30 minutes planned (an earlier CI run of the same circuits, with the machine shared, took 2140 s). The whole-circuit transient (a 1000 us power-up, 8 reset and 256 counted cycles, run as restartable stretches) took this much CPU on one thread at each corner, with the number of stretches that ngspice gave up and that were rerun with first-order Gear:
+Run time, from the same CI run on a machine with two cores: `make test` took 1804 s (30.1 minutes) of wall time, against 30 minutes planned (earlier CI runs of the same circuits took 1820 s, and 2140 s with the machine shared). The whole-circuit transient (a 1000 us power-up, 8 reset and 256 counted cycles, run as restartable stretches) took this much CPU on one thread at each corner, with the number of stretches that ngspice gave up and that were rerun with first-order Gear:
 
 | corner | CPU time | reruns |
 |---|---|---|
-| typical | 1432 s (23.9 min) | 1 |
-| slow | 1509 s (25.2 min) | 0 |
-| fast | 1633 s (27.2 min) | 8 |
-| ff, 1.8 V, 125 C | 1560 s (26.0 min) | 7 |
+| typical | 1484 s (24.7 min) | 1 |
+| slow | 1525 s (25.4 min) | 0 |
+| fast | 1640 s (27.3 min) | 8 |
+| ff, 1.8 V, 125 C | 1578 s (26.3 min) | 7 |
 
 These miss the target of 10 minutes a corner. Sign-off ran the four corners at once on two cores, which inflates CPU time: with one other run beside it, the same transient took 1144 s at typical and 1346 s at ff, 1.8 V (runs of `signoff sim signoff/apptj.toml sensor` on the extracted core, before the start-up fix, which changes only the power-up).
 
