@@ -10,7 +10,7 @@ CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 CROSSED := ff_1v8_125,ss_bcs_m40,ss_bcs_125,ff_wcs_m40,ff_wcs_125,tt_2v2_m40
 CROSSED_BENCHES := frontend headroom stability startup int2 clocking
 
-.PHONY: all netlist layout sensor unit signoff test crossed clean
+.PHONY: all netlist layout sensor decimator flow bitstreams unit signoff test crossed clean
 
 all: netlist
 
@@ -42,6 +42,21 @@ doc/core_layout.png: build/gds/core.gds layout/png.py
 # simulate the whole circuit at one corner
 sensor: netlist layout
 	signoff sim signoff/apptj.toml sensor --corner $(CORNER) --out build/work/sensor -j 1
+
+# decimator bench in Icarus, and the decimator through the OpenROAD flow
+decimator:
+	signoff sim signoff/apptj.toml decimator --out build/work/decimator
+
+flow:
+	signoff sim signoff/apptj.toml flow --out build/work/flow
+
+# write the decimator bench's bitstreams again from the modulator model
+bitstreams:
+	$(PYTHON) tests/cases/make_bitstreams.py
+
+# picture of the routed decimator for the docs, after make flow
+doc/decimator_layout.png: build/flow/results/ihp-sg13g2/decimator/base/6_final.gds layout/png.py
+	klayout -zz -r layout/png.py -rd gds=$< -rd out=$@ -rd width=480
 
 # run the block benches once at the crossed corners, outside CI
 crossed: netlist layout

@@ -251,3 +251,34 @@ Self-heating in the extracted NPNs
 
 Floating resistor bodies
    The extraction gives each rhigh segment a body node of its own, which holds about 9 fF to VSS and connects to nothing. R1's capacitance to the substrate is therefore missing from the simulation. A 25 kOhm segment with 9 fF has its pole near 700 MHz, far above every loop of the front end.
+
+Decimator
+---------
+
+rtl/decimator.sv is a Hogenauer sinc² filter: two 26-bit integrators on every clock, and two combs at the end of each 6,400-cycle stage. Every second comb output is a word, so each word counts the 12,800 bits of its own conversion with the triangular weights of the model. The arithmetic wraps modulo 2^26, which is exact because full scale (40,960,000) is below 2^26. The release of rst_n passes through two flip-flops, and bs is delayed by the same two flip-flops, so the first bit sampled after the release is the first bit counted.
+
+============================================== ==================== ============================================================
+run                                            figures              source
+============================================== ==================== ============================================================
+`signoff sim signoff/apptj.toml decimator`     failures 0, unknown  RTL in Icarus 13.0, three streams of 3 conversions each
+                                               outputs 0            (mu 0.20, 0.50, 0.85) and a reset midway through the second
+                                                                    conversion of the 0.50 stream, 11 words in all
+`signoff sim signoff/apptj.toml flow`          route violations 0,  stock OpenROAD flow at the slow and fast corners with a
+                                               setup slack 2124 ns, 5 % derate, timed one corner at a time on the extracted
+                                               hold slack 0.118 ns  wiring; 1289 cells (19,347 um² of cells, fill aside) on a
+                                                                    217.7 um by 217.7 um die
+============================================== ==================== ============================================================
+
+The hold slack is least at the fast corner (0.292 ns at slow). Setup slack is large because the clock runs at 320 kHz, and the input and output budgets of 1000 ns take the most of it. The KLayout check runs the kit's main and extra rules on the routed GDS, without the density rules, which apply after fill at the level above. The planted fault (integrators and combs one bit short) leaves every word of the 0.85 stream wrong and passes the other streams, so the bench reports 3 failures.
+
+Failures met
+~~~~~~~~~~~~
+
+Unknown outputs from a concatenation
+   Icarus 13.0 returned 1 from `$isunknown({data, valid})` while both outputs were known. A short test with constants gave the same wrong result when other `$isunknown` calls shared the statement, and the right one when the concatenation stood alone, so the cause was not pinned down. The testbench now tests each output alone. A planted fault that leaves data without reset is still counted at every clock edge.
+
+Noise in the bitstreams
+   model.modulator.run holds one mu for the whole call, so it takes no noise sequence. The bitstream generator calls it for one cycle at a time and restarts it right after each DAC edge from the state at that moment. With the noise set to zero the restarted loop gave exactly the bits of one call over 3,000 cycles at mu = 0.2, 0.5, 0.85 and 0.3333.
+
+KLayout DRC reports
+   The kit's DRC runner merges the main and extra rules' reports into one file and exits non-zero when it finds a marker. The flow script first expected two reports and failed on a clean layout. It now checks that both decks ran to their end in their own logs and counts the items of the merged report.

@@ -1,6 +1,7 @@
-# Picture of the core layout
+# Picture of a layout for the docs
 
 # Run as: klayout -zz -r layout/png.py -rd gds=build/gds/core.gds -rd out=doc/core_layout.png
+# -rd width=N sets the width in pixels (800 unless given)
 
 import os
 
@@ -21,6 +22,6 @@ for layer in view.each_layer():
         layer.visible = False
 
 box = view.cellview(index).layout().top_cell().dbbox()
-width = 800
+width = int(globals().get("width", 800))
 view.save_image(out, width, int(width * box.height() / box.width()))  # noqa: F821
 print(f"png: wrote {out}")  # noqa: F821
