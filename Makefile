@@ -1,6 +1,6 @@
 # apptj build and test
 
-CELLS := core bias_amp startup dac int1 int2 comparator clockgen level_shift
+CELLS := core bias_amp startup dac int1 int2 comparator clockgen level_shift vbe_tap
 NETLISTS := $(CELLS:%=build/netlist/%.spice)
 PYTHON ?= python3
 CORNER ?= typical

@@ -123,9 +123,9 @@ def circuit(header, netlist, start):
     """The deck's lines for a stretch that starts at the given time."""
     return [f"* sensor bench: whole circuit from {start:.9g} s", *header_lines(header, netlist),
             f".include {STDCELLS}", *sources(start),
-            "* CLKL and RSTL from kit inverters, BSL into one",
+            "* CLKL and RSTL from kit inverters, BSL into one, the VBE tap off and its port grounded",
             "xclk clkl clk_n vdrive 0 sg13g2_inv_1", "xrst rstl rst_n vdrive 0 sg13g2_inv_1",
-            "xdut vdd vddd 0 clkl rstl bsl sensor", "xload bsl_n bsl vdrive 0 sg13g2_inv_1",
+            "xdut vdd vddd 0 clkl rstl bsl 0 0 sensor", "xload bsl_n bsl vdrive 0 sg13g2_inv_1",
             "* Integrate the charge that both supplies deliver, in the solver's own steps. A",
             "* trapezoid sum over the saved points misses the edge spikes of long steps.",
             "fvdd charge 0 vdd 1", "fvddd charge 0 vddd 1", f"ccharge charge 0 {CHARGE_SCALE}"]

@@ -18,13 +18,16 @@ from benches.simulate import ngspice, setting  # noqa: E402
 # ahead of the Miller capacitor, which stays with PG.
 LOOPS = {
     "bias_loop": ("output", "frontend", "xamp", "OUT", 0.1),
-    "follower": ("input", "frontend", "xcore", "FG", 0.1),
+    "bias_loop_on": ("output", "frontend_test", "xamp", "OUT", 0.1),
+    "follower_off": ("input", "frontend", "xcore", "FG", 0.1),
+    "follower_on": ("input", "frontend_test", "xcore", "FG", 0.1),
     "int1": ("gate", "int1", "int1", "XMI1", 10.0),
     "int2": ("gate", "int2", "int2", "XM2", 10.0),
 }
 
-# Front-end blocks at their operating point, IADC into a source near VBE and
-# int1 in reset on NB.
+# Front-end blocks at their operating point, IADC into a source near VBE,
+# int1 in reset on NB, and the VBE tap off with a 10 GOhm meter and 100 pF
+# of probe on its port
 FRONTEND = """
 vdd vdd 0 {vdd}
 vbs bs 0 {vdd}
@@ -35,7 +38,15 @@ xamp vdd 0 pg c1 c2 pg bias_amp
 xstart vdd 0 pg startup
 xdac vdd 0 iadc bs vg dac
 xint1 vdd 0 pg pc nb vg1 v1 rst int1
+vtest test 0 0
+xtap vdd 0 nb test tvbe vbe_tap
+cmeter tvbe 0 100p
+rmeter tvbe 0 10g
 """
+
+# The same with the tap on, as in the trim at 27 C
+TAP_OFF = "vtest test 0 0"
+FRONTEND_TEST = FRONTEND.replace(TAP_OFF, "vtest test 0 {vdd}")
 
 # int1 with its DAC current into VG, loaded by int2 in its transfer phase.
 # The inductor closes the integrator at DC only, with V1 0.3 V above VG.
@@ -69,7 +80,7 @@ ccomparator v2 0 20f
 ldc v2 loop_return 1e10
 """
 
-CONTEXTS = {"frontend": FRONTEND, "int1": INT1, "int2": INT2}
+CONTEXTS = {"frontend": FRONTEND, "frontend_test": FRONTEND_TEST, "int1": INT1, "int2": INT2}
 
 # Allow the operating point 500 Newton steps and shunt every node with
 # 100 TOhm: with the integrators present, gmin stepping can go singular on
@@ -209,8 +220,11 @@ def main():
         print(f"{name}_pm_deg = {margin:.2f}")
         print(f"{name}_crossing_khz = {crossing / 1e3:.3f}")
 
-    # the bias figure is the smaller margin of the two front-end loops
-    _, least = worst({name: margins[name] for name in ("bias_loop", "follower")}, key=min)
+    # the follower's figure is the worse of the tap's two states, and the
+    # bias figure the smaller margin of the two front-end loops
+    _, follower = worst({name: margins[name] for name in ("follower_off", "follower_on")}, key=min)
+    print(f"follower_pm_deg = {follower:.2f}")
+    _, least = worst({"bias_loop": margins["bias_loop"], "bias_loop_on": margins["bias_loop_on"], "follower": follower}, key=min)
     print(f"bias_pm_deg = {least:.2f}")
 
     # step the closed bias loop's offset and watch C1 follow
