@@ -80,8 +80,8 @@ m=1
 }
 C {lab_pin.sym} 0 -380 0 0 {name=lri1 lab=NB,RI_[1:19]}
 C {lab_pin.sym} 0 -320 0 0 {name=lri2 lab=RI_[1:19],TAP}
-T {20 segments of 0.5/36, 2 MOhm (1.5 to 2.5 MOhm over corners): from 0.2 to 0.5 MOhm the probe
-made the front-end loops ring, from 1 MOhm up they kept 85 deg. A 10 GOhm meter reads 0.02 % low.} 40 -360 0 0 0.2 0.2 {}
+T {20 segments of 0.5/36, 2.3 MOhm (1.75 to 2.9 MOhm over corners): from 0.2 to 0.5 MOhm the probe
+made the front-end loops ring, from 1 MOhm up they kept 78 deg or more. A 10 GOhm meter reads 0.1 to 0.2 mV low.} 40 -360 0 0 0.2 0.2 {}
 T {wire loads} -40 -150 0 0 0.3 0.3 {}
 C {sg13g2_pr/cap_cpara.sym} 0 -50 0 0 {name=CW_TEST
 model=cparasitic

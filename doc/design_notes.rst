@@ -140,6 +140,12 @@ Decision level in the clocking bench
 Strobe kickback
    Each strobe kicks 10 fC to 20 fC into V2 and VR, about 10 mV to 20 mV on VR's 1 pF. The loop tolerates it, because it lands equally on both inputs.
 
+VBE test tap
+------------
+
+Isolation of the test port
+   The trim reads VBE at NB through vbe_tap, a transmission gate behind a string of rhigh. NB's only drive is the base follower, which carries just the NPNs' base currents, so whatever the port puts on NB lands on a high-impedance node inside the follower and bias loops. With 196 kOhm of isolation and a 100 pF probe on the port, the bias loop opened at the amplifier's output had a phase margin of -57.7 deg at typical and the follower loop's phase rose through 360 deg around its crossing. A sweep of a plain resistor to 100 pF gave -74 deg at 200 kOhm, 78 deg at 500 kOhm, 98 deg at 1 MOhm and 90 deg at 2 MOhm. The string is now 20 segments of 0.5/36 um (1.75 to 2.9 MOhm over the resistor corners). The stability bench opens both front-end loops with the tap off and on, the port loaded by 100 pF and 10 GOhm, and at the fast corner 1 pF, 10 pF and 1 nF of probe kept 78 to 92 deg (a deck with the probe changed, run once).
+
 Whole circuit
 -------------
 

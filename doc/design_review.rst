@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan was reviewed before any circuit was drawn, by hand calculation on the kit's model parameters. A second review of the plan added two cases (R1 and R2 below). A review of the first landing, by reading its netlists and rerunning the short benches at their corners, added the cases S1 to S11, a run of every block's bench at crossed corners added X1 to X2, the whole circuit on the drawn core added W1, and the drawn core added L1 to L4. Each finding is listed with the failing case, its severity, the fix that the design carries and the test or run that covers it. Findings whose part is not built yet say so and stand on the pending list (signoff/pending).
+The plan was reviewed before any circuit was drawn, by hand calculation on the kit's model parameters. A second review of the plan added two cases (R1 and R2 below). A review of the first landing, by reading its netlists and rerunning the short benches at their corners, added the cases S1 to S11, a run of every block's bench at crossed corners added X1 to X2, the whole circuit on the drawn core added W1, the drawn core added L1 to L4, and a review of the VBE test tap, by hand calculation and small decks on the project's own netlists, added T1 to T4. Each finding is listed with the failing case, its severity, the fix that the design carries and the test or run that covers it. Findings whose part is not built yet say so and stand on the pending list (signoff/pending).
 
 .. list-table::
    :header-rows: 1
@@ -172,3 +172,23 @@ The plan was reviewed before any circuit was drawn, by hand calculation on the k
      - medium
      - R1's own current through the R1N port (S3).
      - headroom and frontend benches on the extracted core
+   * - T1
+     - The VBE reading has no wait time. A 1 nF probe held at 0 V charges through the 2 MOhm string when TEST rises, so TVBE still reads 21 mV low 11 ms later at slow (about -4 C at 125 C). It comes within 10 uV after 20 ms to 34 ms.
+     - medium
+     - The trim procedure waits 50 ms after TEST rises before it reads TVBE.
+     - datasheet (trim procedure)
+   * - T2
+     - Only the meter's resistance was bounded. With the string at its wcs value (2.9 MOhm), 1 nA of tester leakage into TVBE moves the reading by 2.9 mV (-0.6 C at 125 C), and 1 mV between the meter's low side and VSS costs 0.2 C.
+     - medium
+     - The trim procedure limits the DC current into TVBE to 0.1 nA and senses the meter's low side at the sensor's VSS.
+     - datasheet (trim procedure); the model bench reads TVBE through the 10 GOhm meter
+   * - T3
+     - A die that is 0.5 K off 27 C at the trim reads that error into the VBE shift as well, which takes the error at 125 C from 0.91 C to 1.32 C per kelvin of trim error.
+     - low
+     - The datasheet states the trim temperature's tolerance with its cost. The temperature rows assume the trim at exactly 27 C.
+     - datasheet (trim procedure)
+   * - T4
+     - The string is not 2 MOhm: with the kit's rhigh head resistance and effective width, 20 segments of 0.5/36 um give 1.75, 2.34 and 2.92 MOhm at bcs, typical and wcs.
+     - low
+     - The figures in the schematic and the documents are corrected. The stability bench runs on the netlist itself, so its margins stand.
+     - stability bench (follower_on, bias_loop_on)
