@@ -69,12 +69,19 @@ def run(mu0, cycles, loop=Loop(), start=Start()):
     V1 falls while BS = 1 and rises by ICTAT otherwise, so in a span of
     t periods x1 changes by -(bs - mu0)*t. The comparator sets BS = 1
     when V2 < VR, and V2 moves against V1 through Cff and, at the end of
-    each PH2, against the sampled V1 - VR through Cs.
+    each PH2, against the sampled V1 - VR through Cs. mu0 is one ratio,
+    or one for each cycle, which holds from a strobe to the next.
     """
-    if not np.isfinite(mu0) or not 0 < mu0 < 1:
-        raise ValueError(f"mu0 must lie strictly between 0 and 1, not {mu0!r}")
     if int(cycles) != cycles or cycles < 1:
         raise ValueError(f"cycles must be a whole number above 0, not {cycles!r}")
+    ratios = np.asarray(mu0)
+    if ratios.dtype.kind not in "if" or ratios.ndim > 1:
+        raise ValueError(f"mu0 must be a number or a sequence of numbers, not {mu0!r}")
+    ratios = np.broadcast_to(ratios.astype(float), (int(cycles),)) if ratios.ndim == 0 else ratios.astype(float)
+    if ratios.shape != (int(cycles),):
+        raise ValueError(f"mu0 must be one ratio or one for each of the {cycles} cycles")
+    if not np.all(np.isfinite(ratios)) or not np.all((ratios > 0) & (ratios < 1)):
+        raise ValueError("mu0 must lie strictly between 0 and 1")
     if start.bs not in (0, 1):
         raise ValueError(f"the DAC state at release must be 0 or 1, not {start.bs!r}")
     if not np.isfinite(start.phase) or not loop.delay <= start.phase < 0.5 - loop.gap:
@@ -90,12 +97,13 @@ def run(mu0, cycles, loop=Loop(), start=Start()):
 
     # run from release to the first strobe
     rest = 1.0 - start.phase
-    x1_sampled = start.x1 - (start.bs - mu0) * (rest - loop.gap)
-    x1 = start.x1 - (start.bs - mu0) * rest
+    ratios = ratios.tolist()
+    x1_sampled = start.x1 - (start.bs - ratios[0]) * (rest - loop.gap)
+    x1 = start.x1 - (start.bs - ratios[0]) * rest
     x2 = start.x2 - loop.feedforward * (x1 - start.x1) - loop.sampling * x1_sampled
     previous = start.bs
 
-    for n in range(cycles):
+    for n, ratio in enumerate(ratios):
         x1_trace[n], x2_trace[n] = x1, x2
 
         # decide at the strobe
@@ -103,8 +111,8 @@ def run(mu0, cycles, loop=Loop(), start=Start()):
         bits[n] = bs
 
         # integrate one period with the re-timed DAC edge
-        x1_sampled = x1 - (previous - mu0) * loop.delay - (bs - mu0) * (1 - loop.delay - loop.gap)
-        x1_next = x1 - (previous - mu0) * loop.delay - (bs - mu0) * (1 - loop.delay)
+        x1_sampled = x1 - (previous - ratio) * loop.delay - (bs - ratio) * (1 - loop.delay - loop.gap)
+        x1_next = x1 - (previous - ratio) * loop.delay - (bs - ratio) * (1 - loop.delay)
         x2 = x2 - loop.feedforward * (x1_next - x1) - loop.sampling * x1_sampled
         x1, previous = x1_next, bs
 

@@ -5,7 +5,7 @@ import math
 # Fixed linearisation, untrimmed: a least-squares fit of A*alpha/(alpha + X) - 273.15
 # to the front end's VBE and dVBE at -40, 27 and 125 C, typical corner, schematic
 # operating points. It leaves 0.04 C at those three points. The one-point trim
-# comes with the error model.
+# at 27 C (model/trim.py) keeps A and sets alpha for each die.
 ALPHA = 8.650
 GAIN_K = 723.81
 RATIO = 25

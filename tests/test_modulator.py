@@ -58,6 +58,14 @@ def test_predict_takes_the_ratio_not_its_inverse():
     assert predict(1.0e-6, 0.7e-6) == pytest.approx(0.7, abs=2 / 256)
 
 
+def test_ratio_for_each_cycle():
+    constant = run(0.37, 500)
+    assert np.array_equal(run(np.full(500, 0.37), 500).bits, constant.bits)
+    step = run(np.r_[np.full(1000, 0.3), np.full(1000, 0.7)], 2000).bits
+    assert step[:1000].mean() == pytest.approx(0.3, abs=3 / 1000)
+    assert step[1000:].mean() == pytest.approx(0.7, abs=3 / 1000)
+
+
 def test_dac_step():
     assert dac_step_volts(0.5e-6, 3.125e-6, 10e-12) == pytest.approx(0.15625)
 
@@ -70,6 +78,9 @@ def test_dac_step():
     lambda: run(0.5, 10, start=Start(bs=2)),
     lambda: run(0.5, 10, start=Start(phase=0.6)),
     lambda: run(0.5, 10, start=Start(x1=float("inf"))),
+    lambda: run("0.5", 10),
+    lambda: run(np.full(9, 0.5), 10),
+    lambda: run(np.r_[np.full(9, 0.5), 1.0], 10),
     lambda: Loop(sampling=-0.5),
     lambda: Loop(delay=0.7),
     lambda: predict(-1e-6, 0.5e-6),
