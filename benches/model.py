@@ -61,8 +61,7 @@ def front_end(bs):
         "* the plain Newton start never converged here and cost 500 iterations a sweep.",
         "* Solve to a reltol of 1e-5 with 10 fS of gmin. At 1e-4 and 1 pS single points",
         "* of a sweep came out up to 0.9 mV off in VG while their neighbours agreed to",
-        "* microvolts, and either setting alone left jumps of 0.2 mV to 0.6 mV. The",
-        "* self-heating nodes of the extracted core's NPNs cause them (design notes).",
+        "* microvolts, and either setting alone left jumps of 0.2 mV to 0.6 mV.",
         ".option rshunt=1e14 noopiter reltol=1e-5 gmin=1e-14"]
 
 

@@ -251,3 +251,23 @@ Self-heating in the extracted NPNs
 
 Floating resistor bodies
    The extraction gives each rhigh segment a body node of its own, which holds about 9 fF to VSS and connects to nothing. R1's capacitance to the substrate is therefore missing from the simulation. A 25 kOhm segment with 9 fF has its pole near 700 MHz, far above every loop of the front end.
+
+Model
+-----
+
+The figures in this section come from the model bench on the extracted core, with bias_amp, startup, dac and int1 from their schematics: `signoff sim signoff/apptj.toml model --corner typical,slow,fast --samples 40 -j 3` and single runs at each corner with `--samples 0`.
+
+Crossed corners and the alpha trim
+   The locked corners pair wcs resistors with wcs HBTs and bcs with bcs, where the Is shift offsets the IPTAT shift. Every other pairing shifts VBE by a PTAT amount, up to 20.9 mV at 27 C, and moves X = VBE/dVBE by a constant: 0.148 for bcs rhigh with a typical HBT, 0.30 for bcs rhigh with a wcs HBT. The alpha trim at 27 C cannot remove a constant offset of X. It leaves 1.6 C at 125 C for the first pairing and 3.1 C to 3.2 C for the second at the nominal corners, and 2.8 C to 3.9 C over the 120 mismatch samples, against 2.0 C. The model therefore has a second trim mode, in which the trim also reads VBE at NB and takes the PTAT shift s = VBE(27 C) - 0.6287447 V out of X as the constant s·X(27 C)/VBE(27 C) before it sets alpha. With that trim the worst pairing leaves 0.06 C to 0.08 C at the nominal corners and 0.58 C over the samples. It needs a test switch from NB to a test port on the sensor top, which is not drawn, and the port's own reading error is not in the model.
+
+Temperature-dependent mirror mismatch
+   After the VBE trim the mismatch samples leave up to 0.58 C, mostly as a slope over temperature. In those samples IADC/IPTAT drifts with temperature (from -0.64 % at -40 C to -0.34 % at 125 C in slow sample 3), because the threshold mismatch of the PMOS sources gives a current error of gm/ID·ΔVT and gm/ID changes as IPTAT rises by a factor of 2.6. That is a gain error of X that changes with temperature, which no one-point trim removes. It keeps the 0.5 C stretch row out of reach in 3 of the 120 samples (0.51 C to 0.58 C, sample 35 at every corner). Dynamic element matching of the mirrors, which is later work, would remove it.
+
+Operating point of the model bench
+   The front end with int1 holding VG found no operating point at -40 C without a 100 TOhm shunt on every node, because gmin stepping went singular, as in the headroom bench. With the shunt the plain Newton start still failed and spent about 500 iterations before gmin stepping took over, so the bench goes straight to gmin stepping (noopiter). ngspice solves the first point of each sweep from scratch, about 2 s of a run.
+
+Jumps in the temperature sweep
+   With reltol 1e-4 from the configuration and ngspice's default gmin of 1 pS, single points of a sweep came out up to 0.9 mV off in VG while their neighbours agreed to microvolts (fast corner, sample 36, 92 C, 1.8 V). That read as 0.72 C/V of supply sensitivity. reltol 1e-5 or gmin 10 fS alone left jumps of 0.2 mV to 0.6 mV, and both together, on a grid of 8.25 C, still left jumps in 3 of 120 runs, one of them hundreds of millivolts. The self-heating nodes of the extracted NPNs (see Self-heating in the extracted NPNs under Layout) were suspected, but the sweep of fast sample 36 with every npn13G2 of the core set to selft=0 in a copy of its netlist still jumped by 0.11 mV, so they are not the whole cause, and the cause was not found. Finer grids helped: on a grid of 2.06 C the three runs that jumped at 8.25 C ran smooth. The bench solves to reltol 1e-5 with gmin 10 fS on a grid of 4.125 C, and refuses a sweep whose int1 offset bends by more than 0.1 mV between grid points, so a jump stops the run instead of moving a figure. All 123 runs of the 40-sample set passed that check, with at most 0.056 mV.
+
+Resolution
+   The .noise estimate gives a sigma of mu of 8.6e-5 over 100 conversions of 40 ms at typical (30.9 mK), 1.1e-4 at slow (39.5 mK) and 6.4e-5 at fast (23.2 mK), against 2.8e-5 (10 mK). From 0.25 Hz to 25 Hz, 84 % of the noise power at the summing node comes from int1 (the fold sinks MN1 and MN2 and the input pair MI1 and MI2, about 20 % each, as flicker noise that adds to VBE across R2), 8 % from the core's C1 sources and 7 % from its IADC sources. Every rhigh segment makes noise, 0.3 % of the total. The plan expected the mirror's flicker noise to dominate. Without int1's part the estimate would still be about 3.4e-5, so both chopping of int1 and lower flicker noise in the core's sources would be needed. Neither is built, and the resolution row stands unmet.

@@ -51,7 +51,7 @@ The plan was reviewed before any circuit was drawn, by hand calculation on the k
      - The 10 % area sigma of each npn13G2 gives a 3.9 % gain error on dVBE, which a kelvin-scale trim leaves at 2 C to 4 C.
      - high
      - The one-point trim sets the weight α of dVBE, which removes every gain error of VBE/dVBE. m = 25.
-     - not built yet: model bench (temperature_error, bitstream_range_low, bitstream_range_high)
+     - model bench (temperature_error, bitstream_range_low, bitstream_range_high); test_gain_error_of_x_trims_out in tests/test_model_trim.py
    * - 9
      - Collector-substrate leakage at 125 C adds about 0.17 % to IADC at the slow process.
      - medium
@@ -66,17 +66,17 @@ The plan was reviewed before any circuit was drawn, by hand calculation on the k
      - The β residual written as IPTAT·(1 - Δβ/(2β)) is wrong by a factor of β.
      - low
      - IADC = IPTAT·(1 - (βB - βA)/(2·βA·βB)).
-     - test_beta_residual_with_kit_betas in tests/test_frontend.py
+     - test_beta_residual_with_kit_betas in tests/test_frontend.py; test_beta_compensation_taken_out in tests/test_model_trim.py; the model bench prints the error without the compensation (temp_error_uncompensated_c)
    * - 12
      - The resolution estimate depends on the lowest frequency integrated, which was not fixed.
      - medium
      - Resolution is the σ of 100 consecutive 40 ms conversions, with noise from 0.25 Hz up.
-     - not built yet: model bench (resolution)
+     - model bench (resolution), unmet at 30.9 mK at typical; test_white_noise_reads_back_its_sigma in tests/test_model_noise.py
    * - R1
      - A die with fast rhigh and a typical HBT raises VBE/dVBE by 0.148 at every temperature. The α trim at 27 C then leaves about 1.5 C at 125 C, about 2.65 C in total. The locked corners pair only wcs with wcs and bcs with bcs, where the Is shift offsets the IPTAT shift.
      - high
-     - The model bench must take the worst over every pairing of resistor and HBT corners, and the trim may need IPTAT measured at 27 C to correct the PTAT shift of VBE.
-     - not built yet: model bench (temperature_error); the rule is in its pending row
+     - The model bench takes the worst over every pairing of resistor and HBT corners. The trim at 27 C also reads VBE at NB and takes its PTAT shift out of X (the vbe trim), which needs a test port that is not drawn yet.
+     - model bench (temperature_error over the nine pairings, temp_error_alpha_c beside it); test_ptat_shift_of_vbe_stays_with_alpha_and_goes_with_vbe in tests/test_model_trim.py
    * - R2
      - At slow, -40 C the base follower carries only the base currents, so its loop with NB's capacitance may have a few degrees of phase margin, and a margin taken with the follower loop closed does not show it.
      - high
@@ -126,7 +126,7 @@ The plan was reviewed before any circuit was drawn, by hand calculation on the k
      - int1's offset (VG - NB, σ 2.7 mV at slow) adds straight to VBE across R2 and was not budgeted.
      - medium
      - Fold sinks at 20u/14u and the input pair at 40u/4u; the headroom bench prints the offset of each sample (int1_offset_mv) for the model.
-     - headroom bench over 40 samples at slow (int1_offset_mv); the model that takes it is not built yet
+     - headroom bench over 40 samples at slow (int1_offset_mv); the model bench carries each sample's own offset through int1 holding VG (int1_offset_27_mv)
    * - S10
      - Three development decks were run by nothing, and the review cited one of them for int2's sign.
      - low
