@@ -40,7 +40,8 @@ LIMITS = {"dvbe": 0.01, "vbe": 0.3, "offset": 0.02, "bend": 1e-4}
 SWEEP = {"vbe": "v(nb)", "dvbe": "v(xcore.e1)", "vg": "v(vg)", "v1": "v(v1)",
          "iptat": "i(vr1)", "iadc": "i(vdac)", "ictat": "i(vint1)"}
 UNITS = {"vbe_b": "v(qb_bi)", "base_b": "i(vqb_base)", "vbe_a": "v(qa_bi)", "base_a": "i(vqa_base)", "iptat": "i(vseg)"}
-INSTANCES = {"xcore": "core", "xamp": "bias_amp", "xstart": "startup", "xdac": "dac", "xint1": "int1"}
+INSTANCES = {"xcore": "core", "xamp": "bias_amp", "xstart": "startup", "xdac": "dac", "xint1": "int1", "xtap": "vbe_tap"}
+TAP = {"nb": "v(nb)", "port": "v(tvbe)"}
 
 
 def front_end(bs):
@@ -56,6 +57,8 @@ def front_end(bs):
         "xdac vdd 0 iadc bs vg_dac dac", "vdac vg_dac vg 0",
         "xint1 vdd 0 pg pc nb vg_int1 v1 rst int1", "vint1 vg vg_int1 0",
         "rbench v1 vg 200k noisy=0",
+        "* VBE tap off, its port on the trim's 10 GOhm meter",
+        "vtest test 0 0", "xtap vdd 0 nb test tvbe vbe_tap", "rmeter tvbe 0 10g noisy=0",
         "* Shunt every node with 100 TOhm: without it gmin stepping went singular",
         "* at -40 C, as in the headroom bench. Go straight to gmin stepping, because",
         "* the plain Newton start never converged here and cost 500 iterations a sweep.",
@@ -65,13 +68,16 @@ def front_end(bs):
         ".option rshunt=1e14 noopiter reltol=1e-5 gmin=1e-14"]
 
 
-def sweep_deck(header, netlist, supplies):
+def sweep_deck(header, netlist, supplies, own_supply):
+    """The sweeps at each supply, then the trim's reading of VBE at the port with the tap on at 27 C."""
     vectors = " ".join(SWEEP.values())
     lines = ["* model bench: front end and int1 over temperature", f".include {header}", f".include {netlist}",
-             *front_end("ebs bs_drive 0 vdd 0 1"), ".control", "set num_threads=1", f"save {vectors}"]
+             *front_end("ebs bs_drive 0 vdd 0 1"), ".control", "set num_threads=1", f"save {vectors} v(tvbe)"]
     for supply in supplies:
         lines += [f"alter vdd dc = {supply}", f"dc temp {START_C} {STOP_C} {STEP_C}",
                   f"wrdata sweep_{supply}.txt {vectors}"]
+    lines += [f"alter vdd dc = {own_supply}", f"alter vtest dc = {own_supply}", f"option temp={trim.TRIM_C:g}", "op",
+              f"print {' '.join(TAP.values())}"]
     return lines + ["rusage totiter", ".endc", ".end"]
 
 
@@ -200,15 +206,32 @@ def errors_by_pairing(sweeps, shifts, supply, mode):
     return found, (pairing, supply, temp, value)
 
 
-def sweep_front_end(folder, header, netlist, supplies):
-    """Tables of the front end over temperature at each supply, and the CPU seconds."""
+def sweep_front_end(folder, header, netlist, supplies, own_supply):
+    """Tables of the front end over temperature at each supply, the tap's drop at 27 C, and the CPU seconds."""
     deck = folder / "sweep.sp"
-    deck.write_text("\n".join(sweep_deck(header, netlist, supplies)) + "\n")
-    cpu = ngspice(deck, folder, "model")[1]
+    deck.write_text("\n".join(sweep_deck(header, netlist, supplies, own_supply)) + "\n")
+    text, cpu = ngspice(deck, folder, "model")
     tables = {supply: read_table(folder / f"sweep_{supply}.txt", SWEEP, TEMPS) for supply in supplies}
     for supply, table in tables.items():
         check_running(table, supply)
-    return tables, cpu
+    return tables, tap_drop(text), cpu
+
+
+def tap_drop(log):
+    """How far the port reads below NB with the tap on, from the deck's printed voltages."""
+    values = {}
+    for name, vector in TAP.items():
+        found = re.findall(rf"(?m)^{re.escape(vector)}\s*=\s*(\S+)\s*$", log)
+        if len(found) != 1:
+            raise SystemExit(f"model: the tap's reading of {vector} is missing")
+        try:
+            values[name] = float(found[0])
+        except ValueError:
+            raise SystemExit(f"model: the tap's reading of {vector} is not a number")
+    drop = values["nb"] - values["port"]
+    if not 0 <= drop < 1e-3:
+        raise SystemExit(f"model: the port reads {drop * 1e3:.3f} mV below NB with the tap on")
+    return drop
 
 
 def sweep_units(folder, header, dvbe):
@@ -251,7 +274,7 @@ def accuracy_figures(sweeps, shifts, own_supply, beta_a, beta_b):
     figure("supply_sensitivity_c_per_v", abs(value), 4)
 
 
-def resolution(folder, header, netlist, at27):
+def resolution(folder, header, netlist, at27, drop):
     """Noise of mu from .noise at 27 C, 100 conversions through the modulator and sinc2, and the figure in mK."""
     deck = folder / "noise.sp"
     deck.write_text("\n".join(noise_deck(header, netlist)) + "\n")
@@ -284,7 +307,7 @@ def resolution(folder, header, netlist, at27):
 
     # scale by the reading's slope at 27 C in the design's trim
     x27 = RATIO * mu27
-    offset, alpha = trim.trim(x27, DESIGN_TRIM, at27["vbe"])
+    offset, alpha = trim.trim(x27, DESIGN_TRIM, at27["vbe"] - drop)
     slope = abs(RATIO * trim.slope_c(x27 - offset, alpha))
     figure("sigma_mu", sigma, 4)
     figure("sigma_mu_quantisation", quantisation, 4)
@@ -306,8 +329,8 @@ def main():
 
     # sweep the front end
     print(f"model: front end over {START_C:g} to {STOP_C:g} C at {supplies[0]:g} V and {supplies[1]:g} V", flush=True)
-    tables, cpu = sweep_front_end(folder, header, netlist, supplies)
-    sweeps = {supply: accuracy.Sweep(TEMPS, table["vbe"], table["dvbe"], table["ictat"], table["iadc"])
+    tables, drop, cpu = sweep_front_end(folder, header, netlist, supplies, own_supply)
+    sweeps = {supply: accuracy.Sweep(TEMPS, table["vbe"], table["dvbe"], table["ictat"], table["iadc"], drop)
               for supply, table in tables.items()}
 
     # sweep the units of every pairing
@@ -326,6 +349,7 @@ def main():
     table = tables[own_supply]
     at27 = {name: accuracy.at(TEMPS, values, trim.TRIM_C) for name, values in table.items()}
     figure("vbe_27_v", at27["vbe"], 7)
+    figure("vbe_read_27_v", at27["vbe"] - drop, 7)
     figure("dvbe_27_mv", at27["dvbe"] * 1e3, 6)
     figure("int1_offset_27_mv", (at27["vg"] - at27["vbe"]) * 1e3, 4)
     figure("mu_27", at27["ictat"] / at27["iadc"], 6)
@@ -338,7 +362,7 @@ def main():
     # estimate the resolution in nominal runs
     if not os.environ.get("SIGNOFF_SEED"):
         print("model: .noise at 27 C with BS high and low; resolution is an estimate from .noise", flush=True)
-        cpu += resolution(folder, header, netlist, at27)
+        cpu += resolution(folder, header, netlist, at27, drop)
     else:
         print("model: no .noise in a mismatch sample; the resolution row holds at the nominal run")
 

@@ -36,6 +36,7 @@ class Sweep:
     dvbe: np.ndarray    # V across R1
     ictat: np.ndarray   # A through R2
     iadc: np.ndarray    # A into VG with BS high
+    read_drop: float = 0.0  # V, how far the test port reads below NB in the trim
 
     def __post_init__(self):
         size = np.shape(self.temps)
@@ -43,6 +44,8 @@ class Sweep:
             values = np.asarray(getattr(self, name), dtype=float)
             if values.shape != size or not np.all(np.isfinite(values)) or np.any(values <= 0):
                 raise ValueError(f"{name} must hold one positive value for each temperature")
+        if not np.isfinite(self.read_drop) or not 0 <= self.read_drop < 1e-3:
+            raise ValueError(f"the port's drop must lie from 0 to 1 mV, not {self.read_drop!r}")
 
     @property
     def mu(self):
@@ -76,7 +79,7 @@ def errors(sweeps, trim_supply, mode, vbe_design=trimming.VBE_DESIGN):
         raise ValueError(f"no sweep at the trim supply {trim_supply} V")
     trimmed = sweeps[trim_supply]
     x_trim = at(trimmed.temps, trimmed.x, trimming.TRIM_C)
-    vbe_read = at(trimmed.temps, trimmed.vbe, trimming.TRIM_C) if mode == "vbe" else None
+    vbe_read = at(trimmed.temps, trimmed.vbe, trimming.TRIM_C) - trimmed.read_drop if mode == "vbe" else None
     offset, alpha = trimming.trim(x_trim, mode, vbe_read, vbe_design)
     found = {supply: trimming.reading_c(sweep.x - offset, alpha) - sweep.temps for supply, sweep in sweeps.items()}
     return found, offset, alpha

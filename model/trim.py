@@ -7,9 +7,10 @@ from model.reading import GAIN_K
 ZERO_C = 273.15
 TRIM_C = 27.0
 
-# VBE at NB at 27 C, 1.8 V, typical corner, from the model bench's nominal
-# run on the extracted core (vbe_27_v). The VBE trim reads its shift from this.
-VBE_DESIGN = 0.6287447
+# VBE read at the test port at 27 C, 1.8 V, typical corner, through the tap
+# and a 10 GOhm meter, from the model bench's nominal run on the extracted
+# core (vbe_read_27_v). The VBE trim reads its shift from this.
+VBE_DESIGN = 0.6285957
 
 # Trim modes: the weight alpha alone, or the PTAT shift of VBE read at NB first
 MODES = ("alpha", "vbe")

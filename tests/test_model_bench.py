@@ -125,12 +125,15 @@ XR2[0] R2_[1] VSS VSS rhigh w=2e-6 l=36e-6 m=1 b=0
 .ends
 .subckt dac VDD
 .ends
+.subckt vbe_tap NB TVBE
+XRI[0] NB TAP VSS rhigh w=0.5e-6 l=36e-6 m=1 b=0
+.ends
 """
 
 
 def test_rhigh_paths_skip_shorted_dummies():
     assert bench.rhigh_paths(NETLIST) == ["n.xcore.x5.nr1", "n.xcore.x6.nr1", "n.xint1.xr2[1].nr1",
-                                          "n.xint1.xr2[0].nr1"]
+                                          "n.xint1.xr2[0].nr1", "n.xtap.xri[0].nr1"]
 
 
 def test_rhigh_paths_need_every_block():
@@ -174,3 +177,14 @@ def test_ngspice_error_stops_the_bench(tmp_path):
     deck.write_text("* broken deck\nr1 a 0 1k\nv1 a 0 1\n.control\nop\nwrdata out.txt v(nosuch)\n.endc\n.end\n")
     with pytest.raises(SystemExit):
         ngspice(deck, tmp_path, "model")
+
+
+def test_tap_drop_from_the_log():
+    assert bench.tap_drop("v(nb) = 6.287435e-01\nv(tvbe) = 6.285957e-01\n") == pytest.approx(1.478e-4, rel=1e-6)
+
+
+@pytest.mark.parametrize("log", ["v(nb) = 6.287435e-01\n", "v(nb) = 6.287435e-01\nv(tvbe) = nan-ish\n",
+                                 "v(nb) = 6.28e-01\nv(tvbe) = 6.30e-01\n"])
+def test_tap_drop_missing_garbled_or_negative_fails(log):
+    with pytest.raises(SystemExit):
+        bench.tap_drop(log)

@@ -102,3 +102,21 @@ def test_beta_compensation_taken_out():
     bare = sweep.uncompensated(np.full(TEMPS.size, 600.0), np.full(TEMPS.size, 700.0))
     assert sweep.iadc / bare.iadc - 1 == pytest.approx(np.full(TEMPS.size, (1 / 600 + 1 / 700) / 2), rel=1e-9)
     assert np.all(bare.mu > sweep.mu)
+
+
+def test_port_drop_reads_as_a_lower_design_vbe():
+    design = accuracy.at(TEMPS, ideal().vbe, 27)
+    plain = ideal(vbe_shift=3e-3)
+    dropped = accuracy.Sweep(plain.temps, plain.vbe, plain.dvbe, plain.ictat, plain.iadc, read_drop=2e-4)
+    with_drop, offset, _ = accuracy.errors({1.8: dropped}, 1.8, "vbe", vbe_design=design - 2e-4)
+    without, expected, _ = accuracy.errors({1.8: plain}, 1.8, "vbe", vbe_design=design)
+    # the read VBE also divides the shift, so the two agree to the drop over VBE
+    assert offset == pytest.approx(expected, rel=1e-3)
+    assert np.max(np.abs(with_drop[1.8] - without[1.8])) < 1e-3
+
+
+@pytest.mark.parametrize("drop", [-1e-5, 2e-3, float("nan")])
+def test_port_drop_out_of_range_fails(drop):
+    sweep = ideal()
+    with pytest.raises(ValueError):
+        accuracy.Sweep(sweep.temps, sweep.vbe, sweep.dvbe, sweep.ictat, sweep.iadc, read_drop=drop)
