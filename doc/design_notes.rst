@@ -284,7 +284,7 @@ Unknown outputs from a concatenation
    Icarus 13.0 returned 1 from `$isunknown({data, valid})` while both outputs were known. A short test with constants gave the same wrong result when other `$isunknown` calls shared the statement, and the right one when the concatenation stood alone, so the cause was not pinned down. The testbench now tests each output alone. A planted fault that leaves data without reset is still counted at every clock edge.
 
 Noise in the bitstreams
-   model.modulator.run holds one mu for the whole call, so it takes no noise sequence. The bitstream generator calls it for one cycle at a time and restarts it right after each DAC edge from the state at that moment. With the noise set to zero the restarted loop gave exactly the bits of one call over 3,000 cycles at mu = 0.2, 0.5, 0.85 and 0.3333.
+   model.modulator.run first held one mu for a whole call, so the bitstream generator ran it one cycle at a time and restarted it after each DAC edge. run now takes one ratio for each cycle, and the generator passes the noisy sequence in one call. The planted fault still leaves the three words of the 0.85 stream wrong.
 
 KLayout DRC reports
    The kit's DRC runner merges the main and extra rules' reports into one file and exits non-zero when it finds a marker. The flow script first expected two reports and failed on a clean layout. It now checks that both decks ran to their end in their own logs and counts the items of the merged report.

@@ -21,17 +21,8 @@ NOISE = 3e-4
 
 def bitstream(mu, cycles, rng, loop=modulator.Loop()):
     """Decisions of the model loop with its own noise sample on mu in every cycle."""
-    start = modulator.Start(phase=loop.delay)
-    bits = np.empty(cycles, dtype=int)
-    for n, level in enumerate(mu + NOISE * rng.standard_normal(cycles)):
-        trace = modulator.run(level, 1, loop, start)
-        bits[n] = trace.bits[0]
-
-        # run() holds mu for a whole call, so restart it each cycle just after the DAC edge
-        x1 = trace.x1[0] - (start.bs - level) * loop.delay
-        x2 = trace.x2[0] - loop.feedforward * (x1 - trace.x1[0])
-        start = modulator.Start(x1=x1, x2=x2, bs=int(bits[n]), phase=loop.delay)
-    return bits
+    levels = mu + NOISE * rng.standard_normal(cycles)
+    return modulator.run(levels, cycles, loop, modulator.Start(phase=loop.delay)).bits
 
 
 def main():
