@@ -1,6 +1,6 @@
 # apptj
 
-apptj is a die-temperature sensor IP for power-management chips on IHP SG13G2. An npn13G2 front end makes a PTAT current, IPTAT = dVBE/R1, with β compensation through a 2:1 base-current mirror. A second-order continuous-time delta-sigma modulator balances it against ICTAT = VBE/R2 with R2 = 25·R1, so the bitstream average is μ = VBE/(25·dVBE). The analog part runs from 1.8 V to 2.2 V with hv devices only. The bitstream leaves on the 1.2 V core supply for a sinc² decimator, which is not built yet.
+apptj is a die-temperature sensor IP for power-management chips on IHP SG13G2. An npn13G2 front end makes a PTAT current, IPTAT = dVBE/R1, with β compensation through a 2:1 base-current mirror. A second-order continuous-time delta-sigma modulator balances it against ICTAT = VBE/R2 with R2 = 25·R1, so the bitstream average is μ = VBE/(25·dVBE). The analog part runs from 1.8 V to 2.2 V with hv devices only. The bitstream leaves on the 1.2 V core supply for a sinc² decimator (rtl/decimator.sv), which gives one 26-bit word for each conversion of 40 ms. One trim at 27 C reads the bitstream and, through a test switch to the port TVBE, VBE itself, and an error model in Python turns the reading into temperature.
 
 ```
  VDD ─┬──────────────────────────────────────────────┐
@@ -16,7 +16,8 @@ apptj is a die-temperature sensor IP for power-management chips on IHP SG13G2. A
                           int2 (inverting SC integrator, Cs, Cf, Cff, VR) ── V2
                           comparator (StrongARM, SR latch, flip-flop on RETIME) ── BS
                           clockgen (PH1, PH2, STROBE, RETIME)
- VDDD ── level_shift: CLKL, RSTL up to VDD, BS down to BSL on VDDD
+                          vbe_tap: NB ── 2.3 MOhm ── switch (TEST) ── TVBE
+ VDDD ── level_shift: CLKL, RSTL up to VDD, BS down to BSL on VDDD ── decimator (sinc², data[25:0], valid)
 ```
 
 ## Results
@@ -47,8 +48,15 @@ Every figure below comes from the CI run of `.ci/run` on a clean clone of this l
 | supply_current at 1.8 V | ≤ 10 µA | 7.03 µA | | | extracted core, sensor bench |
 | npn_vce while converting | ≤ 1.5 V | 1.21 V | 1.37 V | 1.27 V (1.11 V at 1.8 V) | extracted core, sensor bench |
 | V1 over the counted window (least, greatest) | | 0.54, 1.13 V | 0.68, 1.00 V | 0.23, 1.43 V (0.22, 1.42 V at 1.8 V) | extracted core, sensor bench |
-| temperature, resolution, bitstream range, supply sensitivity | | | | | not built yet: the model bench |
-| decimator bench, reset, routing, slack | | | | | not built yet: the decimator and its flow |
+| temperature_error, worst from -40 to 125 C after the trim at 27 C (μ and VBE read at TVBE), over every pairing of rhigh and HBT corners, both supplies and 40 samples | ≤ 2.0 C | 0.096 C | 0.065 C | 0.079 C | model on the extracted core, model bench (nominal runs; the 40-sample worst is in the datasheet) |
+| temperature_error_stretch (stretch row, gates nothing) | ≤ 0.5 C | | | | same runs; see the datasheet for the samples above 0.5 C |
+| error with the α trim alone (printed, not a row) | | 3.15 C | 3.13 C | 3.17 C | model bench: the VBE read removes the crossed pairings' PTAT shift of VBE |
+| error without β compensation (printed, not a row) | | 0.24 C | 0.31 C | 0.15 C | model bench |
+| bitstream_range_low, bitstream_range_high (every pairing) | ≥ 0.2, ≤ 0.85 | 0.2738, 0.7405 | 0.2738, 0.7406 | 0.2738, 0.7405 | model bench |
+| resolution, σ of 100 conversions of 40 ms, estimate from .noise | ≤ 10 mK | 30.9 mK, not met | | | model bench (pending, with three attempts in the design notes) |
+| supply_sensitivity, 1.8 V to 2.2 V | ≤ 0.2 C/V | 0.0005 C/V | 0.0024 C/V | 0.0005 C/V | model bench |
+| decimator_bench, decimator_reset | 0, 0 | 0 failures, 0 unknown outputs | | | RTL in Icarus, decimator bench |
+| decimator_routing, decimator_setup, decimator_hold (slow and fast corners, 5 % derate) | 0, ≥ 0 ns, ≥ 0 ns | 0 violations, 2124 ns, 0.118 ns | | | stock OpenROAD flow, flow bench |
 
 The drawn core (`signoff run signoff/core.toml`, same CI run): DRC with the kit's KLayout deck finds no violation, LVS matches 64 devices and 11 ports, the area is 8008 µm² (104.8 µm x 76.4 µm) with 494 fF of extracted wiring, and the planted layout fault (a missing via on a QB emitter) is caught by LVS. The planted circuit fault of apptj.toml (the bias amplifier's nulling resistor shorted) is caught by the stability bench: the bias loop's margin falls to 11.2 to 21.7 degrees.
 
@@ -69,13 +77,16 @@ These miss the target of 10 minutes a corner. Sign-off ran the four corners at o
 
 ## Use
 
-You need the IHP SG13G2 PDK under `$PDK_ROOT`, ngspice, xschem, Magic, KLayout and Netgen, Python 3 with the packages in requirements.txt, and `signoff`, the sign-off tool that judges every row of the specification. Only a run whose last line is `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that every failing item stands on the pending list (signoff/pending), which CI prints.
+You need the IHP SG13G2 PDK under `$PDK_ROOT`, ngspice, xschem, Magic, KLayout and Netgen, Icarus Verilog, Yosys, OpenROAD with the stock flow scripts under `$FLOW_HOME`, Python 3 with the packages in requirements.txt, and `signoff`, the sign-off tool that judges every row of the specification. Only a run whose last line is `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that every failing item stands on the pending list (signoff/pending), which CI prints.
 
 ```
 make test          # netlists, the core layout, unit tests, then signoff run on every configuration in signoff/
 make sensor        # the whole circuit at the typical corner: prints mu, the model's mu and the reading
 make layout        # draws the core in Magic into build/gds/core.gds
 make crossed       # every block bench once at the crossed corners of corners/crossed.toml, outside CI
+make decimator     # the decimator's self-checking bench and reset test in Icarus
+make flow          # the stock OpenROAD flow on the decimator at the slow and fast corners
+make bitstreams    # writes the decimator bench's bitstreams into tests/cases from the modulator model
 ```
 
 `make sensor CORNER=slow` runs another corner. `make netlist` only writes the xschem netlists into build/netlist. .ci/run installs what it needs and runs `make test`.
@@ -90,6 +101,20 @@ make crossed       # every block bench once at the crossed corners of corners/cr
 | CLKL | input | VDDD | 320 kHz conversion clock, 50 % duty |
 | RSTL | input | VDDD | reset, active high: shorts both integrators |
 | BSL | output | VDDD | bitstream, μ = VBE/(25·dVBE) |
+| TEST | input | VDD | high connects NB to TVBE for the trim; tie low in use |
+| TVBE | analog output | VBE | VBE at NB through 2.3 MOhm, for the trim at 27 C; ground it or leave it open in use |
+
+The decimator (rtl/decimator.sv, 1.2 V standard cells) takes the bitstream on the same clock:
+
+| port | direction | function |
+|---|---|---|
+| clk | input | conversion clock, 320 kHz |
+| rst_n | input | reset, active low, asserted asynchronously; its release is synchronised |
+| bs | input | bitstream (BSL) |
+| data[25:0] | output | sinc² word of the last conversion, μ = data/6400² |
+| valid | output | high for one clock when a new word is on data |
+
+The first bit counted is the one sampled at the first rising edge after the release, and the word of bits 1 to 12,800 appears after edge 12,802. doc/datasheet.rst gives the trim procedure and the reading.
 
 The core cell has two ports besides those the front end uses: FG, the follower's gate, and R1N, the low end of R1. cells/frontend.spice joins FG to C2 and R1N to VSS; the benches use them to open the follower loop and to read R1's own current. Neither is a port of the IP.
 
@@ -101,9 +126,11 @@ Hold RSTL high for at least 8 clock cycles after the supplies are up. Release it
 |---|---|
 | cells | leaf cells as xschem schematics and symbols, and the SPICE levels above them (frontend.spice, sensor.spice) |
 | layout | the core's layout script for Magic (core.tcl), the kit PCells it reads (pcells.py) and the picture script (png.py) |
-| benches | ngspice decks and the command benches (sensor.py, clocking.py, stability.py) that signoff runs |
-| model | the modulator model and the front-end relations, in Python |
+| benches | ngspice decks and the command benches (sensor.py, clocking.py, stability.py, model.py, decimator.py) that signoff runs, and the decimator's testbench |
+| model | the error and noise model in Python: front-end relations, modulator, trim, accuracy, noise and the sinc² reference |
+| rtl | the sinc² decimator in SystemVerilog |
+| flow | the script that runs the stock OpenROAD flow on the decimator at the slow and fast corners, with its configuration and constraints |
 | signoff | the sign-off configurations (apptj.toml, core.toml), the locked limits and the pending list |
 | corners | the crossed corners, run outside CI by `make crossed` |
-| doc | the design review, the design notes and the picture of the core's layout |
-| tests | unit tests of the model and of the benches' measurements, and the planted faults |
+| doc | the datasheet, the error model's description, the design review, the design notes, and the pictures of the core's layout and the routed decimator |
+| tests | unit tests of the model and of the benches' measurements, the planted faults, and the decimator's bitstreams with their generator (tests/cases) |
