@@ -295,7 +295,7 @@ Model
 The figures in this section come from the model bench on the extracted core, with bias_amp, startup, dac and int1 from their schematics: `signoff sim signoff/apptj.toml model --corner typical,slow,fast --samples 40 -j 3` and single runs at each corner with `--samples 0`.
 
 Crossed corners and the alpha trim
-   The locked corners pair wcs resistors with wcs HBTs and bcs with bcs, where the Is shift offsets the IPTAT shift. Every other pairing shifts VBE by a PTAT amount, up to 20.9 mV at 27 C, and moves X = VBE/dVBE by a constant: 0.148 for bcs rhigh with a typical HBT, 0.30 for bcs rhigh with a wcs HBT. The alpha trim at 27 C cannot remove a constant offset of X. It leaves 1.6 C at 125 C for the first pairing and 3.1 C to 3.2 C for the second at the nominal corners, and 2.8 C to 3.9 C over the 120 mismatch samples, against 2.0 C. The model therefore has a second trim mode, in which the trim also reads VBE at NB and takes the PTAT shift s = VBE(27 C) - 0.6287447 V out of X as the constant s·X(27 C)/VBE(27 C) before it sets alpha. With that trim the worst pairing leaves 0.06 C to 0.08 C at the nominal corners and 0.58 C over the samples. It needs a test switch from NB to a test port on the sensor top, which is not drawn, and the port's own reading error is not in the model.
+   The locked corners pair wcs resistors with wcs HBTs and bcs with bcs, where the Is shift offsets the IPTAT shift. Every other pairing shifts VBE by a PTAT amount, up to 20.9 mV at 27 C, and moves X = VBE/dVBE by a constant: 0.148 for bcs rhigh with a typical HBT, 0.30 for bcs rhigh with a wcs HBT. The alpha trim at 27 C cannot remove a constant offset of X. It leaves 1.6 C at 125 C for the first pairing and 3.1 C to 3.2 C for the second at the nominal corners, and 2.8 C to 3.9 C over the 120 mismatch samples, against 2.0 C. The model therefore has a second trim mode, in which the trim also reads VBE at NB and takes the PTAT shift s = VBE(27 C) - 0.6285957 V out of X as the constant s·X(27 C)/VBE(27 C) before it sets alpha. With that trim the worst pairing leaves 0.06 C to 0.08 C at the nominal corners and 0.58 C over the samples. It reads VBE through vbe_tap, a test switch from NB to the port TVBE (see VBE test tap), which is a schematic cell and is not drawn.
 
 Temperature-dependent mirror mismatch
    After the VBE trim the mismatch samples leave up to 0.58 C, mostly as a slope over temperature. In those samples IADC/IPTAT drifts with temperature (from -0.64 % at -40 C to -0.34 % at 125 C in slow sample 3), because the threshold mismatch of the PMOS sources gives a current error of gm/ID·ΔVT and gm/ID changes as IPTAT rises by a factor of 2.6. That is a gain error of X that changes with temperature, which no one-point trim removes. It keeps the 0.5 C stretch row out of reach in 3 of the 120 samples (0.51 C to 0.58 C, sample 35 at every corner). Dynamic element matching of the mirrors, which is later work, would remove it.

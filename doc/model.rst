@@ -18,10 +18,10 @@ The first integrator holds VG at NB, R2 draws ICTAT = VG/R2 out of VG and the DA
      - μ
      - every gain error of X
    * - vbe
-     - μ, and VBE at NB through a test port
-     - also a PTAT shift s of VBE, as the constant s·X(27 C)/VBE(27 C) taken from X before α is set, with s = VBE(27 C) - 0.6287447 V
+     - μ, and VBE at the test port TVBE with the tap on
+     - also a PTAT shift s of VBE, as the constant s·X(27 C)/VBE(27 C) taken from X before α is set, with s = VBE(27 C) - 0.6285957 V, the typical corner's reading at the port
 
-The design uses the vbe trim, and temp_error_c is its figure. The alpha trim alone cannot remove the PTAT shift of VBE between crossed resistor and HBT corners, which leaves about 3.2 C (see the design notes, Model). The vbe trim needs a test switch from NB to a test port on the sensor top, which is not drawn yet.
+The design uses the vbe trim, and temp_error_c is its figure. The alpha trim alone cannot remove the PTAT shift of VBE between crossed resistor and HBT corners, which leaves about 3.2 C (see the design notes, Model). The vbe trim reads VBE through vbe_tap, a switch and a 2.3 MOhm string of rhigh from NB to the sensor's port TVBE, with a 10 GOhm meter. The sweep deck holds the tap off with its port on the meter, and then solves one operating point at 27 C with the tap on, which gives how far the port reads below NB (0.11 mV to 0.19 mV). vbe_tap is a schematic cell and is not drawn.
 
 Bench
 -----
@@ -152,6 +152,6 @@ Limits
 ------
 
 - The bench reads μ as ICTAT over the current into VG with BS held high. A current into VG that does not switch with BS (switch leakage, or the trickle of the planted fault) is counted in IADC, where the modulator would subtract it from ICTAT, so the bench shows about μ times its true effect.
-- The VBE shift of each pairing comes from a unit at nominal size under that pairing's kit sections, and the error of the test port that reads VBE is not in the model.
+- The VBE shift of each pairing comes from a unit at nominal size under that pairing's kit sections, and the port's reading holds only the meter's 10 GOhm. Tester leakage into TVBE, a ground offset at the meter and a trim temperature off 27 C are not in the model; the datasheet bounds them.
 - The noise estimate holds BS at one level in each .noise run, and has no noise of int2, the comparator or the clocks.
 - The trim reads X at 27 C from the cubic through the four nearest grid points, which errs by less than 1 mK on these curves.
