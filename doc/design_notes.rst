@@ -307,4 +307,18 @@ Jumps in the temperature sweep
    With reltol 1e-4 from the configuration and ngspice's default gmin of 1 pS, single points of a sweep came out up to 0.9 mV off in VG while their neighbours agreed to microvolts (fast corner, sample 36, 92 C, 1.8 V). That read as 0.72 C/V of supply sensitivity. reltol 1e-5 or gmin 10 fS alone left jumps of 0.2 mV to 0.6 mV, and both together, on a grid of 8.25 C, still left jumps in 3 of 120 runs, one of them hundreds of millivolts. The self-heating nodes of the extracted NPNs (see Self-heating in the extracted NPNs under Layout) were suspected, but the sweep of fast sample 36 with every npn13G2 of the core set to selft=0 in a copy of its netlist still jumped by 0.11 mV, so they are not the whole cause, and the cause was not found. Finer grids helped: on a grid of 2.06 C the three runs that jumped at 8.25 C ran smooth. The bench solves to reltol 1e-5 with gmin 10 fS on a grid of 4.125 C, and refuses a sweep whose int1 offset bends by more than 0.1 mV between grid points, so a jump stops the run instead of moving a figure. All 123 runs of the 40-sample set passed that check, with at most 0.056 mV.
 
 Resolution
-   The .noise estimate gives a sigma of mu of 8.6e-5 over 100 conversions of 40 ms at typical (30.9 mK), 1.1e-4 at slow (39.5 mK) and 6.4e-5 at fast (23.2 mK), against 2.8e-5 (10 mK). From 0.25 Hz to 25 Hz, 84 % of the noise power at the summing node comes from int1 (the fold sinks MN1 and MN2 and the input pair MI1 and MI2, about 20 % each, as flicker noise that adds to VBE across R2), 8 % from the core's C1 sources and 7 % from its IADC sources. Every rhigh segment makes noise, 0.3 % of the total. The plan expected the mirror's flicker noise to dominate. Without int1's part the estimate would still be about 3.4e-5, so both chopping of int1 and lower flicker noise in the core's sources would be needed. Neither is built, and the resolution row stands unmet.
+   The .noise estimate gives a sigma of mu of 8.6e-5 over 100 conversions of 40 ms at typical (30.9 mK), 1.1e-4 at slow (39.5 mK) and 6.4e-5 at fast (23.2 mK), against 2.8e-5 (10 mK). From 0.25 Hz to 25 Hz, 84 % of the noise power at the summing node comes from int1 (the fold sinks MN1 and MN2 and the input pair MI1 and MI2, about 20 % each, as flicker noise that adds to VBE across R2), 8 % from the core's C1 sources and 7 % from its IADC sources. Every rhigh segment makes noise, 0.3 % of the total. The plan expected the mirror's flicker noise to dominate.
+
+   With the flicker parameters of every int1 device set to zero in a copy of the noise deck, and the spectra taken through the bench's own estimate, the floor is a sigma of mu of 2.28e-5 (8.2 mK) at typical, set by the core's 8u/25u PG sources (the C1 and C2 branches and the IADC sources, about half each). A first estimate of 3.4e-5 that took int1's share out of the power with BS high was too high, because the part that BS high adds counts only μ² times. int1's flicker noise must therefore fall by about 27 times in power. Three attempts on copies of int1, each run through the model bench at typical, fell short:
+
+   ======================================================  =========  ==============  ==========================================
+   int1 change                                             resolution int1 margin     cost
+   ======================================================  =========  ==============  ==========================================
+   as built (MI1, MI2 40u/4u; MN1, MN2 20u/14u)            30.9 mK    80.3 deg        
+   (a) input pair 80u/8u, fold sinks 40u/28u (4x area)     18.1 mK    51.7 deg        none of the rows run (stability, headroom)
+   (b) input pair 160u/16u, fold sinks 80u/56u (16x area)  13.1 mK    16.9 deg        int1, bias-loop margin 17.8 deg, step 8.3 %
+   (c) (a) with one R1 of rhigh in each sink's source,     15.5 mK    54.4 deg        headroom_fast -27.4 mV (int1 MC2)
+       cascode bias raised by 2 dVBE
+   ======================================================  =========  ==============  ==========================================
+
+   In (b) the input pair's 2560 um² gate loads NB, and in (c) STAGE1 stays where MS sets it while the fold nodes rise, so int1's cascode MC2 leaves saturation at the fast corner. Larger devices cannot close the gap: once the pair and the sinks grow, int1's fold sources MP1 and MP2 follow as the next contributors. The row needs int1's flicker noise removed outright, by chopping the first integrator, which is later work. The design keeps int1 as built, and the resolution row stands unmet at 30.9 mK on signoff/pending.
