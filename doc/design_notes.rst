@@ -312,7 +312,7 @@ Resolution
    With the flicker parameters of every int1 device set to zero in a copy of the noise deck, and the spectra taken through the bench's own estimate, the floor is a sigma of mu of 2.28e-5 (8.2 mK) at typical, set by the core's 8u/25u PG sources (the C1 and C2 branches and the IADC sources, about half each). A first estimate of 3.4e-5 that took int1's share out of the power with BS high was too high, because the part that BS high adds counts only μ² times. int1's flicker noise must therefore fall by about 27 times in power. Three attempts on copies of int1, each run through the model bench at typical, fell short:
 
    ======================================================  =========  ==============  ==========================================
-   int1 change                                             resolution int1 margin     cost
+   int1 change                                             figure     int1 margin     cost
    ======================================================  =========  ==============  ==========================================
    as built (MI1, MI2 40u/4u; MN1, MN2 20u/14u)            30.9 mK    80.3 deg        
    (a) input pair 80u/8u, fold sinks 40u/28u (4x area)     18.1 mK    51.7 deg        none of the rows run (stability, headroom)
