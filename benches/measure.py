@@ -10,8 +10,12 @@ class MeasureError(ValueError):
     pass
 
 
-def read_wrdata(path, names):
-    """Columns of an ngspice wrdata file, one (time, value) pair for each name."""
+def read_wrdata(path, names, descending=False):
+    """Columns of an ngspice wrdata file, one (time, value) pair for each name.
+
+    A sweep written from its high end down is read with descending and
+    returned in ascending order.
+    """
     path = Path(path)
     if not path.is_file():
         raise MeasureError(f"{path}: no such waveform file")
@@ -36,9 +40,12 @@ def read_wrdata(path, names):
             if len(words) != width:
                 break
         raise MeasureError(f"{path}: expected {width} columns for {', '.join(names)}")
+    if descending:
+        table = table[::-1]
     time = table[:, 0]
     if np.any(np.diff(time) < 0) or not np.all(np.isfinite(table)):
-        raise MeasureError(f"{path}: time is not ascending or a value is not finite")
+        order = "descending" if descending else "ascending"
+        raise MeasureError(f"{path}: time is not {order} or a value is not finite")
     return time, {name: table[:, 2 * index + 1] for index, name in enumerate(names)}
 
 

@@ -17,13 +17,16 @@ from model import accuracy, noise, trim  # noqa: E402
 from model.frontend import iadc_ratio  # noqa: E402
 from model.reading import RATIO  # noqa: E402
 
-# Every sweep runs this grid. ngspice solves a sweep's first point from
-# scratch, about 2 s with int1 in the loop, and each step after it in tens of
-# iterations. Steps of 8.25 C left jumps in int1's offset in 3 of 120 runs.
-# 27 C falls between grid points, so the trim reads it from the cubic through
-# the four nearest.
+# Every sweep runs this grid from 125 C down. ngspice solves a sweep's first
+# point from scratch, about 2 s with int1 in the loop, and each step after it
+# in tens of iterations. Started at -40 C, 4 of 120 runs failed: the first
+# point found no solution or the zero-current state, or int1's offset jumped
+# on the way up. Steps of 8.25 C left jumps in 3 of 120 runs. 27 C falls
+# between grid points, so the trim reads it from the cubic through the four
+# nearest. The tap's reading runs down to 27 C on a grid of its own.
 START_C, STOP_C, STEP_C = -40.0, 125.0, 4.125
 TEMPS = START_C + STEP_C * np.arange(round((STOP_C - START_C) / STEP_C) + 1)
+TAP_STEPS = 10
 
 # The trim that the design uses. The alpha trim alone leaves the PTAT shift
 # of VBE between crossed resistor and HBT corners, 3.2 C at worst.
@@ -74,10 +77,11 @@ def sweep_deck(header, netlist, supplies, own_supply):
     lines = ["* model bench: front end and int1 over temperature", f".include {header}", f".include {netlist}",
              *front_end("ebs bs_drive 0 vdd 0 1"), ".control", "set num_threads=1", f"save {vectors} v(tvbe)"]
     for supply in supplies:
-        lines += [f"alter vdd dc = {supply}", f"dc temp {START_C} {STOP_C} {STEP_C}",
+        lines += [f"alter vdd dc = {supply}", f"dc temp {STOP_C} {START_C} {-STEP_C}",
                   f"wrdata sweep_{supply}.txt {vectors}"]
-    lines += [f"alter vdd dc = {own_supply}", f"alter vtest dc = {own_supply}", f"option temp={trim.TRIM_C:g}", "op",
-              f"print {' '.join(TAP.values())}"]
+    tap_step = (STOP_C - trim.TRIM_C) / TAP_STEPS
+    lines += [f"alter vdd dc = {own_supply}", f"alter vtest dc = {own_supply}",
+              f"dc temp {STOP_C} {trim.TRIM_C:g} {-tap_step:.12g}", f"wrdata tap.txt {' '.join(TAP.values())}"]
     return lines + ["rusage totiter", ".endc", ".end"]
 
 
@@ -126,15 +130,15 @@ def unit_deck(header_text, res, hbt, temps, dvbe):
     for unit, share in (("qb", QB_UNITS), ("qa", QA_UNITS)):
         lines += [f"f{unit} 0 {unit}_c vseg {1 / share:.12g}", f"v{unit}_cb {unit}_c {unit}_b 0.6",
                   f"v{unit}_base {unit}_b {unit}_bi 0", f"x{unit} {unit}_c {unit}_bi 0 0 npn13G2 Nx=1 selft=0"]
-    lines += [".control", "set num_threads=1", f"dc temp {START_C} {STOP_C} {STEP_C}",
+    lines += [".control", "set num_threads=1", f"dc temp {STOP_C} {START_C} {-STEP_C}",
               f"wrdata units_{res}_{hbt}.txt {' '.join(UNITS.values())}", ".endc", ".end"]
     return lines
 
 
 def read_table(path, columns, grid):
-    """Columns of a wrdata table over a sweep that must be the given grid."""
+    """Columns of a wrdata table over a sweep from its high end down, which must be the given grid."""
     try:
-        scale, values = read_wrdata(path, list(columns.values()))
+        scale, values = read_wrdata(path, list(columns.values()), descending=True)
     except MeasureError as error:
         raise SystemExit(f"model: {error}")
     if scale.size != grid.size or not np.allclose(scale, grid, atol=1e-6):
@@ -210,24 +214,17 @@ def sweep_front_end(folder, header, netlist, supplies, own_supply):
     """Tables of the front end over temperature at each supply, the tap's drop at 27 C, and the CPU seconds."""
     deck = folder / "sweep.sp"
     deck.write_text("\n".join(sweep_deck(header, netlist, supplies, own_supply)) + "\n")
-    text, cpu = ngspice(deck, folder, "model")
+    cpu = ngspice(deck, folder, "model")[1]
     tables = {supply: read_table(folder / f"sweep_{supply}.txt", SWEEP, TEMPS) for supply in supplies}
     for supply, table in tables.items():
         check_running(table, supply)
-    return tables, tap_drop(text), cpu
+    return tables, tap_drop(folder / "tap.txt"), cpu
 
 
-def tap_drop(log):
-    """How far the port reads below NB with the tap on, from the deck's printed voltages."""
-    values = {}
-    for name, vector in TAP.items():
-        found = re.findall(rf"(?m)^{re.escape(vector)}\s*=\s*(\S+)\s*$", log)
-        if len(found) != 1:
-            raise SystemExit(f"model: the tap's reading of {vector} is missing")
-        try:
-            values[name] = float(found[0])
-        except ValueError:
-            raise SystemExit(f"model: the tap's reading of {vector} is not a number")
+def tap_drop(path):
+    """How far the port reads below NB with the tap on at 27 C, the last point of the tap's sweep."""
+    grid = np.linspace(trim.TRIM_C, STOP_C, TAP_STEPS + 1)
+    values = {name: column[0] for name, column in read_table(path, TAP, grid).items()}
     drop = values["nb"] - values["port"]
     if not 0 <= drop < 1e-3:
         raise SystemExit(f"model: the port reads {drop * 1e3:.3f} mV below NB with the tap on")

@@ -130,3 +130,17 @@ def test_garbled_loop_gain_fails():
         phase_margin(np.array([1.0, 2.0]), np.array([10.0, np.nan]))
     with pytest.raises(MeasureError):
         middlebrook(np.array([1.0, 2.0]), np.array([1.0]))
+
+
+def test_descending_sweep_reads_in_ascending_order(tmp_path):
+    path = tmp_path / "sweep.txt"
+    path.write_text("125 1.0\n27 2.0\n-40 3.0\n")
+    scale, columns = read_wrdata(path, ["v"], descending=True)
+    assert scale.tolist() == [-40, 27, 125]
+    assert columns["v"].tolist() == [3.0, 2.0, 1.0]
+    with pytest.raises(MeasureError):
+        read_wrdata(path, ["v"])
+    rising = tmp_path / "rising.txt"
+    rising.write_text("-40 3\n125 1\n")
+    with pytest.raises(MeasureError):
+        read_wrdata(rising, ["v"], descending=True)

@@ -10,10 +10,11 @@ TEMPS = bench.TEMPS
 
 
 def write_table(path, columns, rows=None):
-    """A wrdata table: each column as a pair of sweep value and vector value."""
+    """A wrdata table as the bench's sweeps write it, from the high end down: each column as a pair
+    of sweep value and vector value."""
     rows = TEMPS if rows is None else rows
     lines = [" ".join(f"{temp:.10e} {column[k]:.10e}" for column in columns) for k, temp in enumerate(rows)]
-    path.write_text("\n".join(lines) + "\n")
+    path.write_text("\n".join(lines[::-1]) + "\n")
 
 
 def running():
@@ -179,12 +180,30 @@ def test_ngspice_error_stops_the_bench(tmp_path):
         ngspice(deck, tmp_path, "model")
 
 
-def test_tap_drop_from_the_log():
-    assert bench.tap_drop("v(nb) = 6.287435e-01\nv(tvbe) = 6.285957e-01\n") == pytest.approx(1.478e-4, rel=1e-6)
+TAP_GRID = np.linspace(27, 125, bench.TAP_STEPS + 1)
 
 
-@pytest.mark.parametrize("log", ["v(nb) = 6.287435e-01\n", "v(nb) = 6.287435e-01\nv(tvbe) = nan-ish\n",
-                                 "v(nb) = 6.28e-01\nv(tvbe) = 6.30e-01\n"])
-def test_tap_drop_missing_garbled_or_negative_fails(log):
+def test_tap_drop_at_27_c(tmp_path):
+    nb = 0.6287435 - 1.8e-3 * (TAP_GRID - 27)
+    write_table(tmp_path / "tap.txt", [nb, nb - 1.478e-4 - 1e-6 * (TAP_GRID - 27)], TAP_GRID)
+    assert bench.tap_drop(tmp_path / "tap.txt") == pytest.approx(1.478e-4, rel=1e-6)
+
+
+def test_tap_drop_missing_fails(tmp_path):
     with pytest.raises(SystemExit):
-        bench.tap_drop(log)
+        bench.tap_drop(tmp_path / "tap.txt")
+
+
+@pytest.mark.parametrize("port", [0.6287435 + 1e-5, 0.6287435 - 2e-3])
+def test_tap_drop_negative_or_too_large_fails(tmp_path, port):
+    write_table(tmp_path / "tap.txt", [np.full(TAP_GRID.size, 0.6287435), np.full(TAP_GRID.size, port)], TAP_GRID)
+    with pytest.raises(SystemExit):
+        bench.tap_drop(tmp_path / "tap.txt")
+
+
+def test_tap_drop_garbled_fails(tmp_path):
+    write_table(tmp_path / "tap.txt", [np.full(TAP_GRID.size, 0.63), np.full(TAP_GRID.size, 0.6298)], TAP_GRID)
+    text = (tmp_path / "tap.txt").read_text().replace("6.2980000000e-01", "nan-ish", 1)
+    (tmp_path / "tap.txt").write_text(text)
+    with pytest.raises(SystemExit):
+        bench.tap_drop(tmp_path / "tap.txt")
