@@ -420,7 +420,7 @@ The core (the NPN array, the β mirror, the PMOS sources and cascodes, R1 and th
 .. image:: core_layout.png
    :width: 600
 
-The decimator is routed by the kit's stock OpenROAD flow on a 217.7 µm by 217.7 µm die with 1289 cells (run CI).
+The decimator is routed by the stock OpenROAD flow on a 217.7 µm by 217.7 µm die with 1289 cells (a run of `signoff sim signoff/apptj.toml flow`, as recorded in the design notes, Decimator).
 
 .. image:: decimator_layout.png
    :width: 360
