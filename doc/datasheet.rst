@@ -433,8 +433,8 @@ Limitations
 - Temperature error, bitstream range, supply sensitivity and resolution are figures of the model. It takes its parameters from DC sweeps and .noise of the front end with int1 holding VG and BS held at one level, not from a transient of the whole circuit over temperature. The whole circuit on transistors agrees with the model in 256-cycle windows at each corner (run CI).
 - In run M the model bench stopped in 4 of the 120 mismatch samples, so signoff reports temperature_error, temperature_error_stretch, bitstream_range_low and bitstream_range_high as not measured. Typical sample 9 found no operating point at 27 C with the test tap on, slow sample 18 stopped in a temperature sweep, and typical sample 27 (at 2.2 V the core sat in its zero-current state at the cold end) and fast sample 8 (a jump in int1's offset at 2.2 V) were refused by the bench's own checks. The figures above are over the other 116 samples.
 - Resolution is an estimate from .noise, because ngspice has no periodic noise analysis. It holds BS at one level in each .noise run and leaves out the noise of int2, the comparator and the clocks. The row is not met.
-- The trim's error sources outside the model (current into TVBE, a ground offset at the meter, the probe's settling and a trim temperature off 27 C) are bounded by the trim procedure, not simulated. The VBE shift of each pairing comes from a unit device at nominal size.
-- Only the core is drawn. vbe_tap and every other analog cell are schematics with estimated wire loads, and the sensor's top level has no layout.
+- The trim's error sources outside the model (current into TVBE, a ground offset at the meter, the probe's settling and a trim temperature off 27 C) are not in the model, and the trim procedure bounds them. The VBE shift of each pairing comes from a unit device at nominal size.
+- Of the analog cells only the core is drawn. vbe_tap and every other analog cell are schematics with estimated wire loads, and the sensor's top level has no layout.
 - The decimator was simulated on bitstreams from the modulator model, not on the whole circuit's BSL. The whole-circuit bench loads BSL with one kit inverter.
 - At ff with wcs passives, -40 C and 1.8 V, a crossing that no locked corner reaches, the core's cascodes keep 43.6 mV over VDSsat against 50 mV (make crossed, extracted core, outside CI). The best of three PC diode sizes tried gave 47.4 mV there.
 - The stretch row is missed in sample 35 at every corner, 0.51 C to 0.57 C. Dynamic element matching of the mirrors would remove the slope behind it, and chopping of int1 the flicker noise behind the resolution. Neither is built.
