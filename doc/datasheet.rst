@@ -276,7 +276,7 @@ Every bench simulates the core from its extracted layout (Magic, wiring capacita
      - 30.9 mK
      - (39.5 mK)
      - (23.2 mK)
-     - model, M. Not met, best 30.9 mK: the flicker noise of int1's fold sinks and input pair dominates. The row holds at typical, and the other corners are shown for reference.
+     - model, M. Not met, best 30.9 mK. The flicker noise of int1's fold sinks and input pair gives 84 % of the noise power, and three larger or degenerated int1 designs reached 13.1 mK to 18.1 mK only by breaking stability or headroom rows (design notes, Model). The row holds at typical, and the other corners are shown for reference.
    * - supply_sensitivity, change of the trimmed reading from 1.8 V to 2.2 V
      - ≤ 0.2 C/V
      - 0.0005 C/V
@@ -437,4 +437,4 @@ Limitations
 - Of the analog cells only the core is drawn. vbe_tap and every other analog cell are schematics with estimated wire loads, and the sensor's top level has no layout.
 - The decimator was simulated on bitstreams from the modulator model, not on the whole circuit's BSL. The whole-circuit bench loads BSL with one kit inverter.
 - At ff with wcs passives, -40 C and 1.8 V, a crossing that no locked corner reaches, the core's cascodes keep 43.6 mV over VDSsat against 50 mV (make crossed, extracted core, outside CI). The best of three PC diode sizes tried gave 47.4 mV there.
-- The stretch row is missed in sample 35 at every corner, 0.51 C to 0.57 C. Dynamic element matching of the mirrors would remove the slope behind it, and chopping of int1 the flicker noise behind the resolution. Neither is built.
+- The stretch row is missed in sample 35 at every corner, 0.51 C to 0.57 C. Dynamic element matching of the mirrors would remove the slope behind it. Chopping of int1 would remove the flicker noise behind the resolution, which leaves an estimated 8.2 mK from the core's PG sources (design notes, Model). Neither is built.
