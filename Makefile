@@ -10,7 +10,7 @@ CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 CROSSED := ff_1v8_125,ss_bcs_m40,ss_bcs_125,ff_wcs_m40,ff_wcs_125,tt_2v2_m40
 CROSSED_BENCHES := frontend headroom stability startup int2 clocking
 
-.PHONY: all netlist layout sensor decimator flow bitstreams unit signoff test crossed clean
+.PHONY: all netlist layout sensor decimator flow bitstreams datasheet unit signoff test crossed clean
 
 all: netlist
 
@@ -57,6 +57,11 @@ bitstreams:
 # picture of the routed decimator for the docs, after make flow
 doc/decimator_layout.png: build/flow/results/ihp-sg13g2/decimator/base/6_final.gds layout/png.py
 	klayout -zz -r layout/png.py -rd gds=$< -rd out=$@ -rd width=480
+
+# curves of the datasheet from the model bench, 40 samples at every corner
+datasheet: netlist layout
+	signoff sim signoff/apptj.toml model --corner typical,slow,fast --samples 40 -j 3 --out build/datasheet
+	$(PYTHON) doc/plots.py build/datasheet
 
 # run the block benches once at the crossed corners, outside CI
 crossed: netlist layout

@@ -17,13 +17,14 @@ from model import accuracy, noise, trim  # noqa: E402
 from model.frontend import iadc_ratio  # noqa: E402
 from model.reading import RATIO  # noqa: E402
 
-# Every sweep runs this grid from 125 C down. ngspice solves a sweep's first
-# point from scratch, about 2 s with int1 in the loop, and each step after it
-# in tens of iterations. Started at -40 C, 4 of 120 runs failed: the first
-# point found no solution or the zero-current state, or int1's offset jumped
-# on the way up. Steps of 8.25 C left jumps in 3 of 120 runs. 27 C falls
+# Every sweep runs this grid, first from 125 C down. ngspice solves a sweep's
+# first point from scratch, about 2 s with int1 in the loop, and each step
+# after it in tens of iterations. From either end a few samples in a hundred
+# found no first point or the zero-current state, or int1's offset jumped, and
+# never the same samples, so a sweep that fails from 125 C down runs again
+# from -40 C up. Steps of 8.25 C left jumps in 3 of 120 runs. 27 C falls
 # between grid points, so the trim reads it from the cubic through the four
-# nearest. The tap's reading runs down to 27 C on a grid of its own.
+# nearest. The tap's reading ends at 27 C on a grid of its own.
 START_C, STOP_C, STEP_C = -40.0, 125.0, 4.125
 TEMPS = START_C + STEP_C * np.arange(round((STOP_C - START_C) / STEP_C) + 1)
 TAP_STEPS = 10
@@ -71,18 +72,28 @@ def front_end(bs):
         ".option rshunt=1e14 noopiter reltol=1e-5 gmin=1e-14"]
 
 
-def sweep_deck(header, netlist, supplies, own_supply):
-    """The sweeps at each supply, then the trim's reading of VBE at the port with the tap on at 27 C."""
-    vectors = " ".join(SWEEP.values())
+def tap_grid(down):
+    """Temperatures of the tap's sweep, which ends at the trim's 27 C."""
+    return np.linspace(trim.TRIM_C, STOP_C, TAP_STEPS + 1) if down else np.linspace(START_C, trim.TRIM_C, TAP_STEPS + 1)
+
+
+def sweep_deck(header, netlist, supply, down, tap=False):
+    """One sweep over temperature at one supply, from 125 C down or from -40 C up.
+
+    With tap, the tap is on, as in the trim, and the sweep ends at 27 C.
+    """
+    columns, grid = (TAP, tap_grid(down)) if tap else (SWEEP, TEMPS)
+    first, last = (grid[-1], grid[0]) if down else (grid[0], grid[-1])
+    step = grid[1] - grid[0]
+    vectors = " ".join(columns.values())
+    name = "tap" if tap else f"sweep_{supply}"
     lines = ["* model bench: front end and int1 over temperature", f".include {header}", f".include {netlist}",
-             *front_end("ebs bs_drive 0 vdd 0 1"), ".control", "set num_threads=1", f"save {vectors} v(tvbe)"]
-    for supply in supplies:
-        lines += [f"alter vdd dc = {supply}", f"dc temp {STOP_C} {START_C} {-STEP_C}",
-                  f"wrdata sweep_{supply}.txt {vectors}"]
-    tap_step = (STOP_C - trim.TRIM_C) / TAP_STEPS
-    lines += [f"alter vdd dc = {own_supply}", f"alter vtest dc = {own_supply}",
-              f"dc temp {STOP_C} {trim.TRIM_C:g} {-tap_step:.12g}", f"wrdata tap.txt {' '.join(TAP.values())}"]
-    return lines + ["rusage totiter", ".endc", ".end"]
+             *front_end("ebs bs_drive 0 vdd 0 1"), ".control", "set num_threads=1", f"save {vectors}",
+             f"alter vdd dc = {supply}"]
+    if tap:
+        lines.append(f"alter vtest dc = {supply}")
+    return lines + [f"dc temp {first:.12g} {last:.12g} {-step if down else step:.12g}", f"wrdata {name}.txt {vectors}",
+                    "rusage totiter", ".endc", ".end"]
 
 
 def noise_deck(header, netlist):
@@ -136,9 +147,14 @@ def unit_deck(header_text, res, hbt, temps, dvbe):
 
 
 def read_table(path, columns, grid):
-    """Columns of a wrdata table over a sweep from its high end down, which must be the given grid."""
+    """Columns of a wrdata table over a sweep in either direction, which must be the given grid."""
     try:
-        scale, values = read_wrdata(path, list(columns.values()), descending=True)
+        rows = Path(path).read_text().split("\n")
+        descending = float(rows[0].split()[0]) > float(rows[-2].split()[0])
+    except (OSError, IndexError, ValueError):
+        descending = False
+    try:
+        scale, values = read_wrdata(path, list(columns.values()), descending)
     except MeasureError as error:
         raise SystemExit(f"model: {error}")
     if scale.size != grid.size or not np.allclose(scale, grid, atol=1e-6):
@@ -210,25 +226,54 @@ def errors_by_pairing(sweeps, shifts, supply, mode):
     return found, (pairing, supply, temp, value)
 
 
+def solved(folder, header, netlist, supply, tap, check):
+    """One sweep, from 125 C down and, if that fails, from -40 C up. Returns what check gives and the CPU seconds."""
+    name, cpu = ("tap" if tap else f"sweep_{supply}"), 0.0
+    for down in (True, False):
+        deck = folder / f"{name}_{'down' if down else 'up'}.sp"
+        deck.write_text("\n".join(sweep_deck(header, netlist, supply, down, tap)) + "\n")
+        (folder / f"{name}.txt").unlink(missing_ok=True)
+        try:
+            cpu += ngspice(deck, folder, "model")[1]
+            return check(folder / f"{name}.txt"), cpu
+        except SystemExit as error:
+            if not down:
+                raise
+            print(f"model: {name} failed from 125 C down ({error}); sweeping it from -40 C up", flush=True)
+
+
 def sweep_front_end(folder, header, netlist, supplies, own_supply):
     """Tables of the front end over temperature at each supply, the tap's drop at 27 C, and the CPU seconds."""
-    deck = folder / "sweep.sp"
-    deck.write_text("\n".join(sweep_deck(header, netlist, supplies, own_supply)) + "\n")
-    cpu = ngspice(deck, folder, "model")[1]
-    tables = {supply: read_table(folder / f"sweep_{supply}.txt", SWEEP, TEMPS) for supply in supplies}
-    for supply, table in tables.items():
-        check_running(table, supply)
-    return tables, tap_drop(folder / "tap.txt"), cpu
+    tables, cpu = {}, 0.0
+    for supply in supplies:
+        tables[supply], seconds = solved(folder, header, netlist, supply, False,
+                                         lambda path, supply=supply: running_table(path, supply))
+        cpu += seconds
+    drop, seconds = solved(folder, header, netlist, own_supply, True, tap_drop)
+    return tables, drop, cpu + seconds
+
+
+def running_table(path, supply):
+    table = read_table(path, SWEEP, TEMPS)
+    check_running(table, supply)
+    return table
 
 
 def tap_drop(path):
-    """How far the port reads below NB with the tap on at 27 C, the last point of the tap's sweep."""
-    grid = np.linspace(trim.TRIM_C, STOP_C, TAP_STEPS + 1)
-    values = {name: column[0] for name, column in read_table(path, TAP, grid).items()}
-    drop = values["nb"] - values["port"]
-    if not 0 <= drop < 1e-3:
-        raise SystemExit(f"model: the port reads {drop * 1e3:.3f} mV below NB with the tap on")
-    return drop
+    """How far the port reads below NB with the tap on at 27 C, the end of the tap's sweep either way."""
+    for down in (True, False):
+        grid = tap_grid(down)
+        try:
+            table = read_table(path, TAP, grid)
+        except SystemExit:
+            if not down:
+                raise
+            continue
+        at27 = int(np.argmin(np.abs(grid - trim.TRIM_C)))
+        drop = table["nb"][at27] - table["port"][at27]
+        if not 0 <= drop < 1e-3:
+            raise SystemExit(f"model: the port reads {drop * 1e3:.3f} mV below NB with the tap on")
+        return drop
 
 
 def sweep_units(folder, header, dvbe):
@@ -241,6 +286,15 @@ def sweep_units(folder, header, dvbe):
             cpu += ngspice(deck, folder, "model")[1]
             units[(res, hbt)] = read_table(folder / f"units_{res}_{hbt}.txt", UNITS, TEMPS)
     return units, cpu
+
+
+def shifts_and_betas(units, own):
+    """Each pairing's VBE shift against the corner's own pairing, and beta of the QA and QB units."""
+    base = units[own]
+    shifts = {pairing: table["vbe_b"] - base["vbe_b"] for pairing, table in units.items()}
+    beta_a = (base["iptat"] / QA_UNITS - base["base_a"]) / base["base_a"]
+    beta_b = (base["iptat"] / QB_UNITS - base["base_b"]) / base["base_b"]
+    return shifts, beta_a, beta_b
 
 
 def accuracy_figures(sweeps, shifts, own_supply, beta_a, beta_b):
@@ -334,10 +388,7 @@ def main():
     print("model: QB and QA units under every pairing of resistor and HBT corners", flush=True)
     units, seconds = sweep_units(folder, header, tables[own_supply]["dvbe"])
     cpu += seconds
-    shifts = {pairing: table["vbe_b"] - units[own]["vbe_b"] for pairing, table in units.items()}
-    base = units[own]
-    beta_a = (base["iptat"] / QA_UNITS - base["base_a"]) / base["base_a"]
-    beta_b = (base["iptat"] / QB_UNITS - base["base_b"]) / base["base_b"]
+    shifts, beta_a, beta_b = shifts_and_betas(units, own)
 
     # judge the trimmed reading
     accuracy_figures(sweeps, shifts, own_supply, beta_a, beta_b)

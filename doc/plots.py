@@ -19,8 +19,8 @@ ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 
 from benches.measure import MeasureError, read_wrdata  # noqa: E402
-from benches.model import (CORNERS, DESIGN_TRIM, QA_UNITS, QB_UNITS, SWEEP, TEMPS, UNITS,  # noqa: E402
-                           check_running, read_table, tap_drop)
+from benches.model import (CORNERS, DESIGN_TRIM, SWEEP, TEMPS, UNITS,  # noqa: E402
+                           check_running, read_table, shifts_and_betas, tap_drop)
 from model import accuracy, decimator, noise, trim  # noqa: E402
 from model.modulator import run  # noqa: E402
 from model.reading import RATIO  # noqa: E402
@@ -72,10 +72,7 @@ class Run:
 
     def read(self, supplies):
         folder, own = self.folder, self.own
-        try:
-            drop = tap_drop((folder / "sweep.log").read_text())
-        except OSError:
-            raise SystemExit("no sweep log")
+        drop = tap_drop(folder / "tap.txt")
 
         # read the sweeps at both supplies
         self.tables = {}
@@ -90,10 +87,7 @@ class Run:
         # read the units of every pairing
         units = {(res, hbt): read_table(folder / f"units_{res}_{hbt}.txt", UNITS, TEMPS)
                  for res in CORNERS for hbt in CORNERS}
-        self.shifts = {pairing: table["vbe_b"] - units[own]["vbe_b"] for pairing, table in units.items()}
-        base = units[own]
-        self.beta_a = (base["iptat"] / QA_UNITS - base["base_a"]) / base["base_a"]
-        self.beta_b = (base["iptat"] / QB_UNITS - base["base_b"]) / base["base_b"]
+        self.shifts, self.beta_a, self.beta_b = shifts_and_betas(units, own)
 
     def errors(self, compensated=True):
         """Errors of every pairing after the design's trim, by supply."""

@@ -207,3 +207,21 @@ def test_tap_drop_garbled_fails(tmp_path):
     (tmp_path / "tap.txt").write_text(text)
     with pytest.raises(SystemExit):
         bench.tap_drop(tmp_path / "tap.txt")
+
+
+def test_tap_drop_from_a_sweep_up_to_27_c(tmp_path):
+    grid = np.linspace(-40, 27, bench.TAP_STEPS + 1)
+    nb = 0.6287435 - 1.8e-3 * (grid - 27)
+    rows = [f"{temp:.10e} {a:.10e} {temp:.10e} {b:.10e}" for temp, a, b in zip(grid, nb, nb - 1.5e-4 + 1e-6 * (grid - 27))]
+    (tmp_path / "tap.txt").write_text("\n".join(rows) + "\n")
+    assert bench.tap_drop(tmp_path / "tap.txt") == pytest.approx(1.5e-4, rel=1e-6)
+
+
+def test_table_of_a_sweep_up_reads_back(tmp_path):
+    values = running()
+    columns = [values[name] for name in bench.SWEEP]
+    rows = [" ".join(f"{temp:.10e} {column[k]:.10e}" for column in columns) for k, temp in enumerate(TEMPS)]
+    (tmp_path / "sweep.txt").write_text("\n".join(rows) + "\n")
+    table = bench.read_table(tmp_path / "sweep.txt", bench.SWEEP, TEMPS)
+    assert table["vbe"] == pytest.approx(values["vbe"])
+    assert table["iadc"] == pytest.approx(values["iadc"])

@@ -42,14 +42,15 @@ def test_missing_run_folder_fails(tmp_path):
         plots.Run(tmp_path / "typical", *TYPICAL)
 
 
-def test_missing_sweep_log_fails(tmp_path):
-    with pytest.raises(SystemExit, match="no sweep log"):
+def test_missing_tap_reading_fails(tmp_path):
+    with pytest.raises(SystemExit, match="tap.txt"):
         plots.Run(tmp_path, *TYPICAL)
 
 
 def test_garbled_sweep_fails(tmp_path):
-    (tmp_path / "sweep.log").write_text("v(nb) = 6.290000e-01\nv(tvbe) = 6.288500e-01\n")
-    rows = [" ".join(f"{temp:.6e} 0.5" for _ in bench.SWEEP) for temp in bench.TEMPS]
+    grid = np.linspace(27, 125, bench.TAP_STEPS + 1)[::-1]
+    (tmp_path / "tap.txt").write_text("".join(f"{temp:.6e} 6.29e-01 {temp:.6e} 6.2885e-01\n" for temp in grid))
+    rows = [" ".join(f"{temp:.6e} 0.5" for _ in bench.SWEEP) for temp in bench.TEMPS[::-1]]
     rows[4] = "1.0 nan x"
     for supply in TYPICAL[1]:
         (tmp_path / f"sweep_{supply}.txt").write_text("\n".join(rows) + "\n")

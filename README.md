@@ -87,6 +87,7 @@ make crossed       # every block bench once at the crossed corners of corners/cr
 make decimator     # the decimator's self-checking bench and reset test in Icarus
 make flow          # the stock OpenROAD flow on the decimator at the slow and fast corners
 make bitstreams    # writes the decimator bench's bitstreams into tests/cases from the modulator model
+make datasheet     # the model bench with 40 samples at every corner, then the datasheet's curves in doc/
 ```
 
 `make sensor CORNER=slow` runs another corner. `make netlist` only writes the xschem netlists into build/netlist. .ci/run installs what it needs and runs `make test`.
