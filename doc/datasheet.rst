@@ -161,7 +161,7 @@ Each figure below names the run that made it.
    * - CI
      - the last CI run of `.ci/run` on a clean clone, `signoff run signoff/apptj.toml` and `signoff run signoff/core.toml`, as recorded in the project's overview
    * - M
-     - `signoff sim signoff/apptj.toml model --corner typical,slow,fast --samples 40 -j 3 --out build/datasheet`, on this landing's circuit
+     - `signoff sim signoff/apptj.toml model --corner typical,slow,fast --samples 40 -j 6 --out build/datasheet` (or `make datasheet`), on this landing's circuit
 
 Every bench simulates the core from its extracted layout (Magic, wiring capacitance included) and the other cells from their xschem schematics with estimated wire loads. The model rows are the error and noise model evaluated on the model bench's simulations of the extracted core with bias_amp, startup, dac, int1 and vbe_tap. The corners are typical (tt, 1.8 V, 27 C), slow (ss, 1.8 V, -40 C, wcs resistors, capacitors and HBTs) and fast (ff, 2.2 V, 125 C, bcs). The model bench sweeps each corner from -40 C to 125 C at 1.8 V and 2.2 V, and the temperature rows take the worst over all nine pairings of resistor and HBT corners. A row with 40 samples gives the nominal run and then the worst of the 40 fixed-seed mismatch samples.
 
@@ -249,40 +249,40 @@ Every bench simulates the core from its extracted layout (Magic, wiring capacita
      - extracted core, startup bench, CI
    * - temperature_error, worst from -40 C to 125 C after the trim, every pairing, both supplies, 40 samples
      - ≤ 2.0 C
-     - 0.074 C, samples 0.548 C
+     - 0.067 C, samples 0.548 C
      - 0.065 C, samples 0.574 C
-     - 0.079 C, samples 0.510 C
-     - model, M. Not measured by signoff: 4 of the 120 samples stopped in the bench (see Limitations), and the sample figures are over the other 116.
+     - 0.072 C, samples 0.510 C
+     - model, M
    * - temperature_error_stretch, stretch row
      - ≤ 0.5 C
-     - 0.074 C, samples 0.548 C
+     - 0.067 C, samples 0.548 C
      - 0.065 C, samples 0.574 C
-     - 0.079 C, samples 0.510 C
+     - 0.072 C, samples 0.510 C
      - model, M. Not met: sample 35 exceeds 0.5 C at every corner, because of the mirrors' temperature-dependent mismatch. It gates nothing.
    * - bitstream_range_low, lowest μ, 40 samples
      - ≥ 0.2
      - 0.2738, samples 0.2673
      - 0.2738, samples 0.2673
-     - 0.2738, samples 0.2681
-     - model, M. Not measured by signoff, as temperature_error.
+     - 0.2738, samples 0.2674
+     - model, M
    * - bitstream_range_high, highest μ, 40 samples
      - ≤ 0.85
      - 0.7405, samples 0.7996
      - 0.7406, samples 0.7995
      - 0.7405, samples 0.7998
-     - model, M. Not measured by signoff, as temperature_error.
+     - model, M
    * - resolution, σ of 100 conversions of 40 ms at 27 C, estimated from .noise
      - ≤ 10 mK
      - 30.9 mK
      - (39.5 mK)
      - (23.2 mK)
-     - model, M. Not met, best 30.9 mK. The flicker noise of int1's fold sinks and input pair gives 84 % of the noise power, and three larger or degenerated int1 designs reached 13.1 mK to 18.1 mK only by breaking stability or headroom rows (design notes, Model). The row holds at typical, and the other corners are shown for reference.
+     - model, M. Not met, best 30.9 mK. The flicker noise of int1's fold sinks and input pair gives 84 % of the noise power, and three larger or degenerated int1 designs, tried on copies, reached 18.1 mK, 13.1 mK (with int1 and bias-loop margins below 45 deg) and 15.5 mK (with headroom_fast missed); see the design notes, Model. The row holds at typical, and the other corners are shown for reference.
    * - supply_sensitivity, change of the trimmed reading from 1.8 V to 2.2 V
      - ≤ 0.2 C/V
      - 0.0005 C/V
-     - 0.0024 C/V
-     - 0.0005 C/V
-     - model, M (samples up to 0.057 C/V, not judged)
+     - 0.0009 C/V
+     - 0.0002 C/V
+     - model, M (samples up to 0.006 C/V, not judged)
    * - decimator_bench, mismatches against the model
      - 0
      - 0
@@ -406,7 +406,7 @@ The bitstream average falls from about 0.73 at -40 C to 0.28 at 125 C. The three
 
 .. image:: samples.png
 
-Each line is one mismatch sample, at the pairing and supply that hold its worst point. The trim pins every sample at 27 C, and the spread that remains grows with the distance from it. The slope comes from the PMOS sources' threshold mismatch, whose current error changes with temperature, so no one-point trim removes it. The samples that stopped in the bench are left out, and the title gives how many remain.
+Each line is one mismatch sample, at the pairing and supply that hold its worst point. The trim pins every sample at 27 C, and the spread that remains grows with the distance from it. The slope comes from the PMOS sources' threshold mismatch, whose current error changes with temperature, so no one-point trim removes it. The title gives how many samples each panel holds.
 
 .. image:: resolution.png
 
@@ -431,7 +431,7 @@ Limitations
 -----------
 
 - Temperature error, bitstream range, supply sensitivity and resolution are figures of the model. It takes its parameters from DC sweeps and .noise of the front end with int1 holding VG and BS held at one level, not from a transient of the whole circuit over temperature. The whole circuit on transistors agrees with the model in 256-cycle windows at each corner (run CI).
-- In run M the model bench stopped in 4 of the 120 mismatch samples, so signoff reports temperature_error, temperature_error_stretch, bitstream_range_low and bitstream_range_high as not measured. Typical sample 9 found no operating point at 27 C with the test tap on, slow sample 18 stopped in a temperature sweep, and typical sample 27 (at 2.2 V the core sat in its zero-current state at the cold end) and fast sample 8 (a jump in int1's offset at 2.2 V) were refused by the bench's own checks. The figures above are over the other 116 samples.
+- The model bench's DC sweeps start from a point solved from scratch, which in a few samples of a hundred finds no solution or the zero-current state. A sweep that fails from 125 C down runs again from -40 C up, and both must pass the bench's checks. In run M one sweep of 246 needed that (slow sample 12 at 1.8 V).
 - Resolution is an estimate from .noise, because ngspice has no periodic noise analysis. It holds BS at one level in each .noise run and leaves out the noise of int2, the comparator and the clocks. The row is not met.
 - The trim's error sources outside the model (current into TVBE, a ground offset at the meter, the probe's settling and a trim temperature off 27 C) are not in the model, and the trim procedure bounds them. The VBE shift of each pairing comes from a unit device at nominal size.
 - Of the analog cells only the core is drawn. vbe_tap and every other analog cell are schematics with estimated wire loads, and the sensor's top level has no layout.

@@ -295,10 +295,10 @@ Model
 The figures in this section come from the model bench on the extracted core, with bias_amp, startup, dac and int1 from their schematics: `signoff sim signoff/apptj.toml model --corner typical,slow,fast --samples 40 -j 3` and single runs at each corner with `--samples 0`.
 
 Crossed corners and the alpha trim
-   The locked corners pair wcs resistors with wcs HBTs and bcs with bcs, where the Is shift offsets the IPTAT shift. Every other pairing shifts VBE by a PTAT amount, up to 20.9 mV at 27 C, and moves X = VBE/dVBE by a constant: 0.148 for bcs rhigh with a typical HBT, 0.30 for bcs rhigh with a wcs HBT. The alpha trim at 27 C cannot remove a constant offset of X. It leaves 1.6 C at 125 C for the first pairing and 3.1 C to 3.2 C for the second at the nominal corners, and 2.8 C to 3.9 C over the 120 mismatch samples, against 2.0 C. The model therefore has a second trim mode, in which the trim also reads VBE at NB and takes the PTAT shift s = VBE(27 C) - 0.6285957 V out of X as the constant s·X(27 C)/VBE(27 C) before it sets alpha. With that trim the worst pairing leaves 0.06 C to 0.08 C at the nominal corners and 0.58 C over the samples. It reads VBE through vbe_tap, a test switch from NB to the port TVBE (see VBE test tap), which is a schematic cell and is not drawn.
+   The locked corners pair wcs resistors with wcs HBTs and bcs with bcs, where the Is shift offsets the IPTAT shift. Every other pairing shifts VBE by a PTAT amount, up to 20.9 mV at 27 C, and moves X = VBE/dVBE by a constant: 0.148 for bcs rhigh with a typical HBT, 0.30 for bcs rhigh with a wcs HBT. The alpha trim at 27 C cannot remove a constant offset of X. It leaves 1.6 C at 125 C for the first pairing and 3.1 C to 3.2 C for the second at the nominal corners, and 2.8 C to 3.9 C over the 120 mismatch samples, against 2.0 C. The model therefore has a second trim mode, in which the trim also reads VBE at NB and takes the PTAT shift s = VBE(27 C) - 0.6285957 V out of X as the constant s·X(27 C)/VBE(27 C) before it sets alpha. With that trim the worst pairing leaves 0.065 C to 0.072 C at the nominal corners and 0.574 C over the samples. It reads VBE through vbe_tap, a test switch from NB to the port TVBE (see VBE test tap), which is a schematic cell and is not drawn.
 
 Temperature-dependent mirror mismatch
-   After the VBE trim the mismatch samples leave up to 0.58 C, mostly as a slope over temperature. In those samples IADC/IPTAT drifts with temperature (from -0.64 % at -40 C to -0.34 % at 125 C in slow sample 3), because the threshold mismatch of the PMOS sources gives a current error of gm/ID·ΔVT and gm/ID changes as IPTAT rises by a factor of 2.6. That is a gain error of X that changes with temperature, which no one-point trim removes. It keeps the 0.5 C stretch row out of reach in 3 of the 120 samples (0.51 C to 0.58 C, sample 35 at every corner). Dynamic element matching of the mirrors, which is later work, would remove it.
+   After the VBE trim the mismatch samples leave up to 0.57 C, mostly as a slope over temperature. In those samples IADC/IPTAT drifts with temperature (from -0.64 % at -40 C to -0.34 % at 125 C in slow sample 3), because the threshold mismatch of the PMOS sources gives a current error of gm/ID·ΔVT and gm/ID changes as IPTAT rises by a factor of 2.6. That is a gain error of X that changes with temperature, which no one-point trim removes. It keeps the 0.5 C stretch row out of reach in 3 of the 120 samples (0.51 C to 0.57 C, sample 35 at every corner). Dynamic element matching of the mirrors, which is later work, would remove it.
 
 Operating point of the model bench
    The front end with int1 holding VG found no operating point at -40 C without a 100 TOhm shunt on every node, because gmin stepping went singular, as in the headroom bench. With the shunt the plain Newton start still failed and spent about 500 iterations before gmin stepping took over, so the bench goes straight to gmin stepping (noopiter). ngspice solves the first point of each sweep from scratch, about 2 s of a run.
@@ -324,4 +324,4 @@ Resolution
    In (b) the input pair's 2560 um² gate loads NB, and in (c) STAGE1 stays where MS sets it while the fold nodes rise, so int1's cascode MC2 leaves saturation at the fast corner. Larger devices cannot close the gap: once the pair and the sinks grow, int1's fold sources MP1 and MP2 follow as the next contributors. The row needs int1's flicker noise removed outright, by chopping the first integrator, which is later work. The design keeps int1 as built, and the resolution row stands unmet at 30.9 mK on signoff/pending.
 
 Samples that stopped in the model bench
-   With vbe_tap in the sweep deck, and an operating point at 27 C with the tap on after the sweeps, the model bench stopped in 4 of the 120 samples of `signoff sim signoff/apptj.toml model --corner typical,slow,fast --samples 40 -j 3` on the extracted core. In typical sample 9 the operating point with the tap on found no solution ('Timestep too small' in the core's NPN x39 after gmin and source stepping failed), in slow sample 18 the 2.2 V sweep stopped at 5.375 C in the same device, in typical sample 27 the 2.2 V sweep started at -40 C in the zero-current state, and in fast sample 8 int1's offset jumped between 67 C and 71 C. Each sweep solved its first point from scratch at -40 C, where the NPNs carry the least current, and the tap-on point from scratch at 27 C. A run of each failing sweep started fresh, and one with selft=0 on every extracted NPN, still failed in two of the four. Swept from 125 C down, every sweep of the four samples ran and passed the bench's checks. The bench now sweeps from 125 C down and reads the tap at the end of a sweep of its own from 125 C to 27 C, so no point is solved from scratch in the cold.
+   With vbe_tap in the sweep deck, and an operating point at 27 C with the tap on after the sweeps, the model bench stopped in 4 of the 120 samples of `signoff sim signoff/apptj.toml model --corner typical,slow,fast --samples 40 -j 3` on the extracted core. In typical sample 9 the operating point with the tap on found no solution ('Timestep too small' in the core's NPN x39 after gmin and source stepping failed), in slow sample 18 the 2.2 V sweep stopped at 5.375 C in the same device, in typical sample 27 the 2.2 V sweep started at -40 C in the zero-current state, and in fast sample 8 int1's offset jumped between 67 C and 71 C. Every failure lay in a point solved from scratch or in the steps after it. A fresh run of each failing sweep, and one with selft=0 on every extracted NPN, still failed in two of the four. Swept from 125 C down, all four passed, but slow sample 12, which had passed from -40 C up, then found no first point at 125 C (a singular matrix at the inner nodes of x67, one of the dummies with every terminal on VSS). No single direction served every sample, and the cause inside the kit's VBIC model was not found. Each sweep therefore runs in a deck of its own from 125 C down and, if that stops or fails the bench's checks, again from -40 C up; the bench prints every such retry. The tap's reading ends at 27 C the same way.

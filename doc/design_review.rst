@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan was reviewed before any circuit was drawn, by hand calculation on the kit's model parameters. A second review of the plan added two cases (R1 and R2 below). A review of the first landing, by reading its netlists and rerunning the short benches at their corners, added the cases S1 to S11, a run of every block's bench at crossed corners added X1 to X2, the whole circuit on the drawn core added W1, the drawn core added L1 to L4, and a review of the VBE test tap, by hand calculation and small decks on the project's own netlists, added T1 to T4. Each finding is listed with the failing case, its severity, the fix that the design carries and the test or run that covers it. Findings whose part is not built yet say so and stand on the pending list (signoff/pending).
+The plan was reviewed before any circuit was drawn, by hand calculation on the kit's model parameters. A second review of the plan added two cases (R1 and R2 below). A review of the first landing, by reading its netlists and rerunning the short benches at their corners, added the cases S1 to S11, a run of every block's bench at crossed corners added X1 to X2, the whole circuit on the drawn core added W1, the drawn core added L1 to L4, and a review of the VBE test tap, by hand calculation and small decks on the project's own netlists, added T1 to T4. Each finding is listed with the failing case, its severity, the fix that the design carries and the test or run that covers it. A finding whose row is still unmet stands on the pending list (signoff/pending).
 
 .. list-table::
    :header-rows: 1

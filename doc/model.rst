@@ -32,9 +32,12 @@ Bench
    * - Deck
      - Simulates
      - The model takes
-   * - sweep.sp
-     - core, bias_amp, startup, dac and int1 from -40 C to 125 C in steps of 4.125 C, at vdd_min and at vdd_max, BS high. int1 holds VG, closed at DC by a noiseless 200 kΩ bench resistor from V1 to VG.
+   * - sweep_SUPPLY_down.sp, one at vdd_min and one at vdd_max
+     - core, bias_amp, startup, dac, int1 and vbe_tap (off, its port on a 10 GOhm meter) from 125 C to -40 C in steps of 4.125 C, BS high. int1 holds VG, closed at DC by a noiseless 200 kΩ bench resistor from V1 to VG. A sweep that stops or fails the checks below runs again from -40 C up (sweep_SUPPLY_up.sp).
      - VBE at NB, dVBE across R1, R1's own current, IADC into VG, R2's current at int1's VG port, and int1's offset VG - NB
+   * - tap_down.sp (or tap_up.sp)
+     - the same at the corner's own supply with the tap on, from 125 C (or -40 C) to 27 C
+     - how far the port reads below NB at 27 C
    * - units_RES_HBT.sp, nine of them
      - one R1 segment at this run's dVBE/4, one QB unit at half and one QA unit at a fourteenth of its current, under the kit's sections res_RES and hbt_HBT without mismatch
      - the VBE shift of each pairing against the corner's own pairing, and β of the QA and QB units
@@ -80,7 +83,7 @@ Figures
 Results
 -------
 
-The figures below come from `signoff sim signoff/apptj.toml model --corner typical,slow,fast --samples 40 -j 3` on the extracted core. The sample column gives the range over the 40 samples of all three corners.
+The figures below come from `signoff sim signoff/apptj.toml model --corner typical,slow,fast --samples 40 -j 6 --out build/datasheet` on the extracted core, the run behind the datasheet's curves. The sample column gives the range over the 40 samples of all three corners.
 
 .. list-table::
    :header-rows: 1
@@ -92,22 +95,22 @@ The figures below come from `signoff sim signoff/apptj.toml model --corner typic
      - 120 samples
      - Row
    * - temp_error_c (vbe trim)
-     - 0.074 C
-     - 0.062 C
-     - 0.080 C
-     - 0.046 C to 0.578 C
+     - 0.067 C
+     - 0.065 C
+     - 0.072 C
+     - 0.043 C to 0.574 C
      - ≤ 2.0 C, stretch ≤ 0.5 C
    * - temp_error_alpha_c
-     - 3.149 C
+     - 3.150 C
      - 3.127 C
      - 3.170 C
      - 2.84 C to 3.91 C
      -
    * - temp_error_uncompensated_c
      - 0.205 C
-     - 0.302 C
-     - 0.156 C
-     - 0.081 C to 0.711 C
+     - 0.311 C
+     - 0.148 C
+     - 0.075 C to 0.719 C
      -
    * - mu_min
      - 0.2738
@@ -122,10 +125,10 @@ The figures below come from `signoff sim signoff/apptj.toml model --corner typic
      - 0.7998 highest
      - ≤ 0.85
    * - supply_sensitivity_c_per_v
-     - 0.0017
-     - 0.0062
-     - 0.0007
-     - 0.015 highest
+     - 0.00045
+     - 0.00092
+     - 0.00019
+     - 0.0060 highest
      - ≤ 0.2
    * - resolution_mk
      - 30.9 mK
@@ -140,13 +143,13 @@ The figures below come from `signoff sim signoff/apptj.toml model --corner typic
      -
      -
    * - sigma_mu_quantisation
-     - 1.6e-8
-     - 1.7e-8
+     - 1.8e-8
+     - 1.8e-8
      - 1.8e-8
      -
      -
 
-The temperature error meets 2.0 C with the vbe trim and misses it with the alpha trim alone. The 0.5 C stretch row is missed in 3 of the 120 samples. The resolution misses 10 mK at every corner, because of int1's flicker noise (see the design notes, Model). A nominal run took 18 s to 19 s of CPU alone and a mismatch sample 10 s to 12 s. The 123 runs took 6.2 minutes of wall time with three at once.
+The temperature error meets 2.0 C with the vbe trim and misses it with the alpha trim alone. The 0.5 C stretch row is missed in 3 of the 120 samples (sample 35 at every corner). The resolution misses 10 mK at every corner, because of int1's flicker noise (see the design notes, Model). One sweep of the 246 needed the retry from -40 C up (slow sample 12 at 1.8 V). A nominal run took 20 s to 24 s of CPU and a mismatch sample 7 s to 13 s; the 123 runs took 4.5 minutes of wall time with six at once.
 
 Limits
 ------

@@ -48,13 +48,13 @@ Every figure below comes from the CI run of `.ci/run` on a clean clone of this l
 | supply_current at 1.8 V | ≤ 10 µA | 7.03 µA | | | extracted core, sensor bench |
 | npn_vce while converting | ≤ 1.5 V | 1.21 V | 1.37 V | 1.27 V (1.11 V at 1.8 V) | extracted core, sensor bench |
 | V1 over the counted window (least, greatest) | | 0.54, 1.13 V | 0.68, 1.00 V | 0.23, 1.43 V (0.22, 1.42 V at 1.8 V) | extracted core, sensor bench |
-| temperature_error, worst from -40 to 125 C after the trim at 27 C (μ and VBE read at TVBE), over every pairing of rhigh and HBT corners, both supplies and 40 samples | ≤ 2.0 C | 0.096 C | 0.065 C | 0.079 C | model on the extracted core, model bench (nominal runs; the 40-sample worst is in the datasheet) |
-| temperature_error_stretch (stretch row, gates nothing) | ≤ 0.5 C | | | | same runs; see the datasheet for the samples above 0.5 C |
+| temperature_error, worst from -40 to 125 C after the trim at 27 C (μ and VBE read at TVBE), over every pairing of rhigh and HBT corners, both supplies and 40 samples | ≤ 2.0 C | 0.067 C (samples 0.548 C) | 0.065 C (samples 0.574 C) | 0.072 C (samples 0.510 C) | model on the extracted core, model bench |
+| temperature_error_stretch (stretch row, gates nothing) | ≤ 0.5 C | missed by sample 35 | missed by sample 35 | missed by sample 35 | model bench; the mirrors' mismatch drifts with temperature |
 | error with the α trim alone (printed, not a row) | | 3.15 C | 3.13 C | 3.17 C | model bench: the VBE read removes the crossed pairings' PTAT shift of VBE |
-| error without β compensation (printed, not a row) | | 0.24 C | 0.31 C | 0.15 C | model bench |
-| bitstream_range_low, bitstream_range_high (every pairing) | ≥ 0.2, ≤ 0.85 | 0.2738, 0.7405 | 0.2738, 0.7406 | 0.2738, 0.7405 | model bench |
+| error without β compensation (printed, not a row) | | 0.20 C | 0.31 C | 0.15 C | model bench |
+| bitstream_range_low, bitstream_range_high (every pairing, 40 samples) | ≥ 0.2, ≤ 0.85 | 0.2673, 0.7996 | 0.2673, 0.7995 | 0.2674, 0.7998 | model bench |
 | resolution, σ of 100 conversions of 40 ms, estimate from .noise | ≤ 10 mK | 30.9 mK, not met | | | model bench (pending, with three attempts in the design notes) |
-| supply_sensitivity, 1.8 V to 2.2 V | ≤ 0.2 C/V | 0.0005 C/V | 0.0024 C/V | 0.0005 C/V | model bench |
+| supply_sensitivity, 1.8 V to 2.2 V | ≤ 0.2 C/V | 0.0005 C/V | 0.0009 C/V | 0.0002 C/V | model bench |
 | decimator_bench, decimator_reset | 0, 0 | 0 failures, 0 unknown outputs | | | RTL in Icarus, decimator bench |
 | decimator_routing, decimator_setup, decimator_hold (slow and fast corners, 5 % derate) | 0, ≥ 0 ns, ≥ 0 ns | 0 violations, 2124 ns, 0.118 ns | | | stock OpenROAD flow, flow bench |
 
@@ -62,7 +62,7 @@ The drawn core (`signoff run signoff/core.toml`, same CI run): DRC with the kit'
 
 ![core layout](doc/core_layout.png)
 
-At typical the bench measured ICTAT/IADC = 0.4884 from the front end's operating point and a release state of x1 = -1.85 DAC steps with BS = 1. The model, started from that state with the measured DAC delay (55 ns) and PH2-to-strobe gap (2.6 ns), predicts the same 123 ones in 256 cycles as the transistors. The untrimmed reading of that window is 29.9 C at 27 C. The one-point trim is part of the error model, which is not built yet.
+At typical the bench measured ICTAT/IADC = 0.4884 from the front end's operating point and a release state of x1 = -1.85 DAC steps with BS = 1. The model, started from that state with the measured DAC delay (55 ns) and PH2-to-strobe gap (2.6 ns), predicts the same 123 ones in 256 cycles as the transistors. The untrimmed reading of that window, with the fixed linearisation alone, is 29.9 C at 27 C. The one-point trim of the error model (doc/model.rst) takes such offsets out, and the model bench gives the temperature rows after it.
 
 Run time, from the same CI run on a machine with two cores: `make test` took 1804 s (30.1 minutes) of wall time, against 30 minutes planned (earlier CI runs of the same circuits took 1820 s, and 2140 s with the machine shared). The whole-circuit transient (a 1000 us power-up, 8 reset and 256 counted cycles, run as restartable stretches) took this much CPU on one thread at each corner, with the number of stretches that ngspice gave up and that were rerun with first-order Gear:
 
