@@ -217,11 +217,11 @@ Every bench simulates the core from its extracted layout (Magic, wiring capacita
      - 1.37 V
      - 1.27 V
      - extracted core, sensor bench, CI
-   * - bias_loop_stability, phase margin
+   * - bias_loop_stability, phase margin, the least of the bias loop with the test tap off and on and the follower loop
      - ≥ 45 deg
-     - 82.9 deg
-     - 83.9 deg
-     - 77.9 deg
+     - 79.8 deg
+     - 81.1 deg
+     - 77.7 deg
      - extracted core, stability bench, CI
    * - integrator_stability, phase margin of int1
      - ≥ 45 deg
@@ -332,17 +332,17 @@ The project adds rows of its own in the sign-off configuration, all met in run C
      - Slow
      - Fast
      - Source and run
-   * - follower_loop_stability, opened at the follower's gate
+   * - follower_loop_stability, opened at the follower's gate, the worse of the test tap off and on (TVBE on 100 pF and 10 GOhm)
      - ≥ 45 deg
-     - 91.3 deg
-     - 92.5 deg
-     - 90.7 deg
+     - 79.8 deg
+     - 81.1 deg
+     - 78.4 deg
      - extracted core, stability bench
    * - bias_loop_step, overshoot of C1 after a 1 mV offset step
      - ≤ 5 %
-     - 0.59 %
-     - 0.29 %
-     - 1.74 %
+     - 0.53 %
+     - 0.25 %
+     - 1.66 %
      - extracted core, stability bench
    * - headroom_fast, at 1.8 V and 2.2 V
      - ≥ 50 mV

@@ -156,7 +156,7 @@ NPN self-heating
    With the kit's self-heating network on, the thermal node received NaN and the operating point of the front end with both integrators failed. Every npn13G2 of the schematics runs with selft=0. Below 1 uW a unit heats by less than 10 mK, so the thermal network only hurt convergence. The extracted core lists its NPNs without selft, so the kit's default (on) applies there; every bench runs on it as extracted (see Layout). On the extracted core the whole circuit first stopped in the counted window at typical; a floating-point trap placed the first invalid operation in the MOS model (a log of a negative number in a 0.3/3 keeper of the comparator's flip-flop), not in the NPN, and turning selft off on any group of NPNs only moved the stop. With the reworked clock cells and the restarted stretches below it converts at every corner.
 
 Time-step stalls in the whole circuit
-   With second-order Gear the whole circuit stalled in the NPNs at power-up and about 215 ns after a clock edge, where BS switches and the dumper's current collapses to its trickle. With first-order Gear it stalled instead on CLKL edges at the slow corner (526.5 us) and the fast corner (579.6 us). ngspice named QA only because its pointer to the last VBIC failure is never cleared; the solution turned to NaN in the MOS model first. Looser reltol, a 5 fF or 10 fF shunt, the KLU solver, abstol of 10 pA and 50 Newton iterations a step each only moved the stop. The circuit causes (rail excursions of the clock edges, a floating stack node, an RC ramp in a logic gate, and 200 um channels in start-up and trickle) are removed, but a single first-order run of the reworked circuit still stopped at typical (1082.75 us, schematic). The bench therefore powers up with first-order Gear and runs the reset and counted cycles as stretches of 32 cycles with second-order Gear, each restarted from every node voltage in the middle of PH1, where no clock edge is near, and one restart falls at the release. A stretch that stops is rerun from the same state for one period with first-order Gear and then continues; every retry is printed, and solver_stops counts them. On the extracted core, runs of `signoff sim signoff/apptj.toml sensor` at this landing needed no retry at typical and slow, 8 at fast and 7 at ff, 1.8 V, 125 C, and each gave the model's mu exactly; the typical, fast and ff runs came before the start-up fix below, which changes only the power-up. In the CI run of this landing typical needed one retry, slow none, fast 8 and ff at 1.8 V 7, again with the model's mu at each (README). One stop at slow, before the start-up fix, came from a core that had never started (see Reference start at the slow corner): its rerun stopped again, and a floating-point trap placed the first invalid operation in the MOS model of an extracted cascode, not in the NPN.
+   With second-order Gear the whole circuit stalled in the NPNs at power-up and about 215 ns after a clock edge, where BS switches and the dumper's current collapses to its trickle. With first-order Gear it stalled instead on CLKL edges at the slow corner (526.5 us) and the fast corner (579.6 us). ngspice named QA only because its pointer to the last VBIC failure is never cleared; the solution turned to NaN in the MOS model first. Looser reltol, a 5 fF or 10 fF shunt, the KLU solver, abstol of 10 pA and 50 Newton iterations a step each only moved the stop. The circuit causes (rail excursions of the clock edges, a floating stack node, an RC ramp in a logic gate, and 200 um channels in start-up and trickle) are removed, but a single first-order run of the reworked circuit still stopped at typical (1082.75 us, schematic). The bench therefore powers up with first-order Gear and runs the reset and counted cycles as stretches of 32 cycles with second-order Gear, each restarted from every node voltage in the middle of PH1, where no clock edge is near, and one restart falls at the release. A stretch that stops is rerun from the same state for one period with first-order Gear and then continues; every retry is printed, and solver_stops counts them. On the extracted core, runs of `signoff sim signoff/apptj.toml sensor` at this landing needed no retry at typical and slow, 8 at fast and 7 at ff, 1.8 V, 125 C, and each gave the model's mu exactly; the typical, fast and ff runs came before the start-up fix below, which changes only the power-up. In the CI run of the landing that drew the core typical needed one retry, slow none, fast 8 and ff at 1.8 V 7, and in the CI run that added the test tap none, none, 8 and 7, each time with the model's mu at each corner (README). One stop at slow, before the start-up fix, came from a core that had never started (see Reference start at the slow corner): its rerun stopped again, and a floating-point trap placed the first invalid operation in the MOS model of an extracted cascode, not in the NPN.
 
 Faster settings against a reference
    The counted window runs second-order Gear with trtol=20 and a 200 ns step limit. A reference run at typical on the schematic, with trtol=7 and a 20 ns step limit from the same release state, gave the same 256-cycle average (mu = 0.48047, 123 ones) as the run solver, with 1708 s of CPU against 1091 s. Both runs restarted at the same moments and neither needed a retry. A comparison with one unbroken run cannot be made, because that run stops at typical too; the reference stands in for it.

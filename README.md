@@ -31,9 +31,9 @@ Every figure below comes from the CI run of `.ci/run` on a clean clone of this l
 | yield_iadc, 40 samples | ≤ 1 % | | 0.921 % | | extracted core, headroom bench |
 | int1's offset VG - NB, 40 samples (printed for the model) | | | σ 0.93 mV, -1.59 to +2.63 mV | | extracted core, headroom bench |
 | headroom_fast, at 1.8 V and 2.2 V | ≥ 50 mV | | | 109.9 mV, 109.9 mV | extracted core, headroom bench |
-| bias_loop_stability (bias loop opened at the amplifier's output) | ≥ 45 deg | 82.9 deg | 83.9 deg | 77.9 deg | extracted core, stability bench |
-| follower_loop_stability (opened at FG) | ≥ 45 deg | 91.3 deg | 92.5 deg | 90.7 deg | extracted core, stability bench |
-| bias_loop_step, overshoot of C1 after a 1 mV offset step | ≤ 5 % | 0.59 % | 0.29 % | 1.74 % | extracted core, stability bench |
+| bias_loop_stability, the least of the bias loop (opened at the amplifier's output) with the test tap off and on and the follower loop | ≥ 45 deg | 79.8 deg | 81.1 deg | 77.7 deg | extracted core, stability bench |
+| follower_loop_stability (opened at FG), the worse of the test tap off and on (TVBE on 100 pF and 10 GOhm) | ≥ 45 deg | 79.8 deg (91.4 off) | 81.1 deg (92.6 off) | 78.4 deg (90.9 off) | extracted core, stability bench |
+| bias_loop_step, overshoot of C1 after a 1 mV offset step | ≤ 5 % | 0.53 % | 0.25 % | 1.66 % | extracted core, stability bench |
 | integrator_stability | ≥ 45 deg | 80.3 deg | 85.8 deg | 69.4 deg | extracted core, stability bench |
 | second_integrator_stability | ≥ 45 deg | 73.4 deg | 78.1 deg | 70.2 deg | extracted core, stability bench |
 | second_integrator_paths | ≥ 0 | 0.501 | 0.490 | 0.499 | extracted core, int2 bench |
@@ -58,22 +58,22 @@ Every figure below comes from the CI run of `.ci/run` on a clean clone of this l
 | decimator_bench, decimator_reset | 0, 0 | 0 failures, 0 unknown outputs | | | RTL in Icarus, decimator bench |
 | decimator_routing, decimator_setup, decimator_hold (slow and fast corners, 5 % derate) | 0, ≥ 0 ns, ≥ 0 ns | 0 violations, 2124 ns, 0.118 ns | | | stock OpenROAD flow, flow bench |
 
-The drawn core (`signoff run signoff/core.toml`, same CI run): DRC with the kit's KLayout deck finds no violation, LVS matches 64 devices and 11 ports, the area is 8008 µm² (104.8 µm x 76.4 µm) with 494 fF of extracted wiring, and the planted layout fault (a missing via on a QB emitter) is caught by LVS. The planted circuit fault of apptj.toml (the bias amplifier's nulling resistor shorted) is caught by the stability bench: the bias loop's margin falls to 11.2 to 21.7 degrees.
+The drawn core (`signoff run signoff/core.toml`, same CI run): DRC with the kit's KLayout deck finds no violation, LVS matches 64 devices and 11 ports, the area is 8008 µm² (104.8 µm x 76.4 µm) with 494 fF of extracted wiring, and the planted layout fault (a missing via on a QB emitter) is caught by LVS. The planted faults of apptj.toml are caught, each at all three corners: the bias amplifier's nulling resistor shorted by the stability bench (the bias loop's margin falls to 4.7 to 16.1 degrees), the dumper's trickle drawn from VG instead of DUMP by the model bench (supply sensitivity 0.21 to 0.51 C/V), and the decimator's accumulators one bit short by the decimator bench (3 wrong words).
 
 ![core layout](doc/core_layout.png)
 
 At typical the bench measured ICTAT/IADC = 0.4884 from the front end's operating point and a release state of x1 = -1.85 DAC steps with BS = 1. The model, started from that state with the measured DAC delay (55 ns) and PH2-to-strobe gap (2.6 ns), predicts the same 123 ones in 256 cycles as the transistors. The untrimmed reading of that window, with the fixed linearisation alone, is 29.9 C at 27 C. The one-point trim of the error model (doc/model.rst) takes such offsets out, and the model bench gives the temperature rows after it.
 
-Run time, from the same CI run on a machine with two cores: `make test` took 1804 s (30.1 minutes) of wall time, against 30 minutes planned (earlier CI runs of the same circuits took 1820 s, and 2140 s with the machine shared). The whole-circuit transient (a 1000 us power-up, 8 reset and 256 counted cycles, run as restartable stretches) took this much CPU on one thread at each corner, with the number of stretches that ngspice gave up and that were rerun with first-order Gear:
+Run time, from the same CI run on a machine with eight cores: `make test` took 2427 s (40.5 minutes) of wall time, against 30 minutes planned; the run before the model bench, the decimator and its flow took 1804 s. The model bench's 126 runs (3 nominal, 120 samples, 3 for the planted fault) take about 25 minutes of CPU, and the flow about 10 minutes of wall time on two threads. The whole-circuit transient (a 1000 us power-up, 8 reset and 256 counted cycles, run as restartable stretches) took this much CPU on one thread at each corner, with the number of stretches that ngspice gave up and that were rerun with first-order Gear:
 
 | corner | CPU time | reruns |
 |---|---|---|
-| typical | 1484 s (24.7 min) | 1 |
-| slow | 1525 s (25.4 min) | 0 |
-| fast | 1640 s (27.3 min) | 8 |
-| ff, 1.8 V, 125 C | 1578 s (26.3 min) | 7 |
+| typical | 1636 s (27.3 min) | 0 |
+| slow | 1744 s (29.1 min) | 0 |
+| fast | 1905 s (31.8 min) | 8 |
+| ff, 1.8 V, 125 C | 1775 s (29.6 min) | 7 |
 
-These miss the target of 10 minutes a corner. Sign-off ran the four corners at once on two cores, which inflates CPU time: with one other run beside it, the same transient took 1144 s at typical and 1346 s at ff, 1.8 V (runs of `signoff sim signoff/apptj.toml sensor` on the extracted core, before the start-up fix, which changes only the power-up).
+These miss the target of 10 minutes a corner. Sign-off ran the four corners at once beside the other benches, which inflates CPU time: with one other run beside it, the same transient took 1144 s at typical and 1346 s at ff, 1.8 V (runs of `signoff sim signoff/apptj.toml sensor` on the extracted core, before the start-up fix, which changes only the power-up).
 
 ## Use
 
