@@ -312,7 +312,7 @@ def accuracy_figures(sweeps, shifts, own_supply, beta_a, beta_b):
     figure("temp_error_uncompensated_c", abs(worst["uncompensated"][3]), 4)
 
     # take the range over every pairing
-    mu = [sweep.shifted(shift).mu for sweep in sweeps.values() for shift in shifts.values()]
+    mu = accuracy.mu_by_pairing(sweeps, shifts)
     figure("mu_min", float(np.min(mu)), 5)
     figure("mu_max", float(np.max(mu)), 5)
 
@@ -341,6 +341,20 @@ def resolution(folder, header, netlist, at27, drop):
               f"from {noise.LOWEST_HZ:g} Hz to {BAND_HZ} Hz, BS high")
 
     # shape a sequence of mu from both spectra
+    freq, density, mu27 = mu_spectrum(folder, at27)
+    deviation = noise.shaped(freq, density, noise.CONVERSIONS * noise.decimator.CONVERSION)
+
+    # convert with and without it
+    sigma = noise.sigma(noise.conversions(mu27, deviation))
+    quantisation = noise.sigma(noise.conversions(mu27))
+    figure("sigma_mu", sigma, 4)
+    figure("sigma_mu_quantisation", quantisation, 4)
+    figure("resolution_mk", sigma * reading_slope_c(at27, drop) * 1e3, 4)
+    return cpu
+
+
+def mu_spectrum(folder, at27):
+    """Frequencies and the density of mu from the two .noise spectra at 27 C, and mu there."""
     try:
         freq, high = read_wrdata(folder / "noise_high.txt", ["inoise_spectrum"])
         freq_low, low = read_wrdata(folder / "noise_low.txt", ["inoise_spectrum"])
@@ -349,21 +363,14 @@ def resolution(folder, header, netlist, at27, drop):
     if freq.size != freq_low.size or not np.allclose(freq, freq_low):
         raise SystemExit("model: the two .noise runs have different frequencies")
     mu27 = at27["ictat"] / at27["iadc"]
-    density = noise.mu_density(high["inoise_spectrum"], low["inoise_spectrum"], at27["iadc"], mu27)
-    deviation = noise.shaped(freq, density, noise.CONVERSIONS * noise.decimator.CONVERSION)
+    return freq, noise.mu_density(high["inoise_spectrum"], low["inoise_spectrum"], at27["iadc"], mu27), mu27
 
-    # convert with and without it
-    sigma = noise.sigma(noise.conversions(mu27, deviation))
-    quantisation = noise.sigma(noise.conversions(mu27))
 
-    # scale by the reading's slope at 27 C in the design's trim
-    x27 = RATIO * mu27
+def reading_slope_c(at27, drop):
+    """How far the reading moves for a unit change of mu at 27 C, after the design's trim."""
+    x27 = RATIO * at27["ictat"] / at27["iadc"]
     offset, alpha = trim.trim(x27, DESIGN_TRIM, at27["vbe"] - drop)
-    slope = abs(RATIO * trim.slope_c(x27 - offset, alpha))
-    figure("sigma_mu", sigma, 4)
-    figure("sigma_mu_quantisation", quantisation, 4)
-    figure("resolution_mk", sigma * slope * 1e3, 4)
-    return cpu
+    return abs(RATIO * trim.slope_c(x27 - offset, alpha))
 
 
 def main():

@@ -18,12 +18,9 @@ import matplotlib.pyplot as plt  # noqa: E402
 ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 
-from benches.measure import MeasureError, read_wrdata  # noqa: E402
-from benches.model import (CORNERS, DESIGN_TRIM, SWEEP, TEMPS, UNITS,  # noqa: E402
-                           check_running, read_table, shifts_and_betas, tap_drop)
-from model import accuracy, decimator, noise, trim  # noqa: E402
-from model.modulator import run  # noqa: E402
-from model.reading import RATIO  # noqa: E402
+from benches.model import (CORNERS, DESIGN_TRIM, TEMPS, UNITS, errors_by_pairing, mu_spectrum,  # noqa: E402
+                           read_table, reading_slope_c, running_table, shifts_and_betas, tap_drop)
+from model import accuracy, noise, trim  # noqa: E402
 
 LIMITS_FILE = ROOT / "signoff" / "apptj.limits.toml"
 NOMINAL = ("typical", "slow", "fast")
@@ -37,6 +34,14 @@ SIZE_IN, DPI = (6.0, 4.0), 100
 
 def fail(message):
     raise SystemExit(f"plots: {message}")
+
+
+def shown(path):
+    """A path as the project names it, or whole when it lies outside the project."""
+    try:
+        return str(path.relative_to(ROOT))
+    except ValueError:
+        return str(path)
 
 
 def corners():
@@ -75,11 +80,7 @@ class Run:
         drop = tap_drop(folder / "tap.txt")
 
         # read the sweeps at both supplies
-        self.tables = {}
-        for level in supplies:
-            table = read_table(folder / f"sweep_{level}.txt", SWEEP, TEMPS)
-            check_running(table, level)
-            self.tables[level] = table
+        self.tables = {level: running_table(folder / f"sweep_{level}.txt", level) for level in supplies}
         self.sweeps = {level: accuracy.Sweep(TEMPS, table["vbe"], table["dvbe"], table["ictat"], table["iadc"], drop)
                        for level, table in self.tables.items()}
         self.drop = drop
@@ -98,15 +99,13 @@ class Run:
 
     def worst(self):
         """The pairing, supply and value of the worst error after the design's trim."""
-        points = {pairing: accuracy.worst_point(TEMPS, by_supply) for pairing, by_supply in self.errors().items()}
-        pairing, _ = accuracy.worst({pairing: point[1] for pairing, point in points.items()})
-        (level, _), value = points[pairing]
+        pairing, level, _, value = errors_by_pairing(self.sweeps, self.shifts, self.supply, DESIGN_TRIM)[1]
         return pairing, level, value
 
     def mu(self):
         """mu at the own supply for the own pairing, and its range over every pairing and supply."""
         own = self.sweeps[self.supply].mu
-        every = np.array([sweep.shifted(shift).mu for sweep in self.sweeps.values() for shift in self.shifts.values()])
+        every = accuracy.mu_by_pairing(self.sweeps, self.shifts)
         return own, every.min(axis=0), every.max(axis=0)
 
 
@@ -123,7 +122,7 @@ def finish(figure, path, run_name):
     # keep the pictures small: a palette of 256 colours loses nothing visible in line plots
     buffer.seek(0)
     Image.open(buffer).convert("RGB").quantize(256).save(path, optimize=True)
-    print(f"plots: wrote {path.relative_to(ROOT)} ({path.stat().st_size // 1024} kB)", flush=True)
+    print(f"plots: wrote {shown(path)} ({path.stat().st_size // 1024} kB)", flush=True)
 
 
 def limit_lines(axis, limit, style=":", colour="0.5"):
@@ -189,21 +188,12 @@ def plot_samples(samples, expected, out, run_name):
 
 def resolution(nominal):
     """sigma of 100 conversions in mK for each conversion time, with and without the circuit noise."""
-    try:
-        freq, high = read_wrdata(nominal.folder / "noise_high.txt", ["inoise_spectrum"])
-        freq_low, low = read_wrdata(nominal.folder / "noise_low.txt", ["inoise_spectrum"])
-    except MeasureError as error:
-        fail(str(error))
-    if freq.size != freq_low.size or not np.allclose(freq, freq_low):
-        fail("the two .noise spectra have different frequencies")
-
-    # take the operating point and slope at 27 C as the bench does
     at27 = {name: accuracy.at(TEMPS, values, trim.TRIM_C) for name, values in nominal.tables[nominal.supply].items()}
-    mu27 = at27["ictat"] / at27["iadc"]
-    density = noise.mu_density(high["inoise_spectrum"], low["inoise_spectrum"], at27["iadc"], mu27)
-    x27 = RATIO * mu27
-    offset, alpha = trim.trim(x27, DESIGN_TRIM, at27["vbe"] - nominal.drop)
-    slope_mk = abs(RATIO * trim.slope_c(x27 - offset, alpha)) * 1e3
+    try:
+        freq, density, mu27 = mu_spectrum(nominal.folder, at27)
+    except SystemExit as error:
+        fail(str(error))
+    slope_mk = reading_slope_c(at27, nominal.drop) * 1e3
 
     # run the modulator and a sinc2 of two equal stages for each length
     found = {}
@@ -211,13 +201,10 @@ def resolution(nominal):
         stage = round(length * 1e-3 * noise.CLOCK_HZ / 2)
         cycles = noise.CONVERSIONS * 2 * stage
         deviation = noise.shaped(freq, density, cycles)
-        sigmas = []
-        for ratios in (mu27 + deviation, mu27):
-            words = decimator.convert(run(ratios, cycles).bits, stage)
-            sigmas.append(noise.sigma(decimator.mu(words, stage)) * slope_mk)
-        found[length] = tuple(sigmas)
-        print(f"plots: {length} ms conversions, sigma {sigmas[0]:.2f} mK, quantisation alone {sigmas[1]:.2g} mK",
-              flush=True)
+        found[length] = tuple(noise.sigma(noise.conversions(mu27, circuit, stage=stage)) * slope_mk
+                              for circuit in (deviation, None))
+        print(f"plots: {length} ms conversions, sigma {found[length][0]:.2f} mK, "
+              f"quantisation alone {found[length][1]:.2g} mK", flush=True)
     return found
 
 
@@ -277,10 +264,7 @@ def main():
     model = runs / "spec" / "model"
     if not model.is_dir():
         fail(f"no model bench runs in {model}")
-    try:
-        run_name = str(runs.relative_to(ROOT))
-    except ValueError:
-        run_name = str(runs)
+    run_name = shown(runs)
     settings = corners()
 
     # read the nominal runs and the samples of each corner

@@ -121,3 +121,8 @@ def over_pairings(sweeps, shifts, trim_supply, mode, vbe_design=trimming.VBE_DES
     return {pairing: errors({supply: sweep.shifted(shift) for supply, sweep in sweeps.items()},
                             trim_supply, mode, vbe_design)
             for pairing, shift in shifts.items()}
+
+
+def mu_by_pairing(sweeps, shifts):
+    """mu over temperature for every supply and every pairing's VBE shift, one row each."""
+    return np.array([sweep.shifted(shift).mu for sweep in sweeps.values() for shift in shifts.values()])

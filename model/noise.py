@@ -52,12 +52,12 @@ def shaped(freq, density, count, rate=CLOCK_HZ, seed=SEED, lowest=LOWEST_HZ):
     return np.fft.irfft(np.fft.rfft(white) * np.sqrt(shape * rate / 2), count)
 
 
-def conversions(mu0, deviation=None, loop=Loop(), start=Start(), count=CONVERSIONS):
-    """Bitstream averages of consecutive conversions through the modulator and the sinc2 decimator."""
-    cycles = count * decimator.CONVERSION
+def conversions(mu0, deviation=None, loop=Loop(), start=Start(), count=CONVERSIONS, stage=decimator.STAGE):
+    """Bitstream averages of consecutive conversions through the modulator and a sinc2 of two stage-long stages."""
+    cycles = count * 2 * stage
     ratios = mu0 if deviation is None else mu0 + np.asarray(deviation, dtype=float)
     bits = run(ratios, cycles, loop, start).bits
-    return decimator.mu(decimator.convert(bits))
+    return decimator.mu(decimator.convert(bits, stage), stage)
 
 
 def sigma(values):

@@ -63,3 +63,9 @@ def test_conversion_noise_follows_the_input():
 def test_sigma_needs_two_values():
     with pytest.raises(ValueError):
         noise.sigma([0.5])
+
+
+def test_shorter_stages_give_their_own_words():
+    values = noise.conversions(0.25, count=4, stage=400)
+    assert values.size == 4
+    assert values == pytest.approx([0.25] * 4, abs=2e-4)
