@@ -49,14 +49,14 @@ Every figure below comes from the CI run of `.ci/run` on a clean clone of this l
 | npn_vce while converting | ≤ 1.5 V | 1.21 V | 1.37 V | 1.27 V (1.11 V at 1.8 V) | extracted core, sensor bench |
 | V1 over the counted window (least, greatest) | | 0.54, 1.13 V | 0.68, 1.00 V | 0.23, 1.43 V (0.22, 1.42 V at 1.8 V) | extracted core, sensor bench |
 | temperature_error, worst from -40 to 125 C after the trim at 27 C (μ and VBE read at TVBE), over every pairing of rhigh and HBT corners, both supplies and 40 samples | ≤ 2.0 C | 0.067 C (samples 0.548 C) | 0.065 C (samples 0.574 C) | 0.072 C (samples 0.510 C) | model on the extracted core, model bench |
-| temperature_error_stretch (stretch row, gates nothing) | ≤ 0.5 C | missed by sample 35 | missed by sample 35 | missed by sample 35 | model bench; the mirrors' mismatch drifts with temperature |
-| error with the α trim alone (printed, not a row) | | 3.15 C | 3.13 C | 3.17 C | model bench: the VBE read removes the crossed pairings' PTAT shift of VBE |
-| error without β compensation (printed, not a row) | | 0.20 C | 0.31 C | 0.15 C | model bench |
-| bitstream_range_low, bitstream_range_high (every pairing, 40 samples) | ≥ 0.2, ≤ 0.85 | 0.2673, 0.7996 | 0.2673, 0.7995 | 0.2674, 0.7998 | model bench |
-| resolution, σ of 100 conversions of 40 ms, estimate from .noise | ≤ 10 mK | 30.9 mK, not met | | | model bench (pending, with three attempts in the design notes) |
-| supply_sensitivity, 1.8 V to 2.2 V | ≤ 0.2 C/V | 0.0005 C/V | 0.0009 C/V | 0.0002 C/V | model bench |
-| decimator_bench, decimator_reset | 0, 0 | 0 failures, 0 unknown outputs | | | RTL in Icarus, decimator bench |
-| decimator_routing, decimator_setup, decimator_hold (slow and fast corners, 5 % derate) | 0, ≥ 0 ns, ≥ 0 ns | 0 violations, 2124 ns, 0.118 ns | | | stock OpenROAD flow, flow bench |
+| temperature_error_stretch (stretch row, gates nothing) | ≤ 0.5 C | missed by sample 35 | missed by sample 35 | missed by sample 35 | model on the extracted core, model bench; the mirrors' mismatch drifts with temperature |
+| error with the α trim alone (printed, not a row) | | 3.15 C | 3.13 C | 3.17 C | model on the extracted core, model bench: the VBE read removes the crossed pairings' PTAT shift of VBE |
+| error without β compensation (printed, not a row) | | 0.20 C | 0.31 C | 0.15 C | model on the extracted core, model bench |
+| bitstream_range_low, bitstream_range_high (every pairing, 40 samples) | ≥ 0.2, ≤ 0.85 | 0.2673, 0.7996 | 0.2673, 0.7995 | 0.2674, 0.7998 | model on the extracted core, model bench |
+| resolution, σ of 100 conversions of 40 ms, estimate from .noise | ≤ 10 mK | 30.9 mK, not met | | | model on the extracted core, model bench (pending, with three attempts in the design notes) |
+| supply_sensitivity, 1.8 V to 2.2 V | ≤ 0.2 C/V | 0.0005 C/V | 0.0009 C/V | 0.0002 C/V | model on the extracted core, model bench |
+| decimator_bench, decimator_reset | 0, 0 | 0 failures, 0 unknown outputs | | | decimator RTL in Icarus, decimator bench |
+| decimator_routing, decimator_setup, decimator_hold (slow and fast corners, 5 % derate) | 0, ≥ 0 ns, ≥ 0 ns | 0 violations, 2124 ns, 0.118 ns | | | routed decimator with its extracted wiring, stock OpenROAD flow, flow bench |
 
 The drawn core (`signoff run signoff/core.toml`, same CI run): DRC with the kit's KLayout deck finds no violation, LVS matches 64 devices and 11 ports, the area is 8008 µm² (104.8 µm x 76.4 µm) with 494 fF of extracted wiring, and the planted layout fault (a missing via on a QB emitter) is caught by LVS. The planted faults of apptj.toml are caught, each at all three corners: the bias amplifier's nulling resistor shorted by the stability bench (the bias loop's margin falls to 4.7 to 16.1 degrees), the dumper's trickle drawn from VG instead of DUMP by the model bench (supply sensitivity 0.21 to 0.51 C/V), and the decimator's accumulators one bit short by the decimator bench (3 wrong words).
 
