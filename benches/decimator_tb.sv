@@ -5,7 +5,7 @@
 module decimator_tb;
 
     localparam realtime PERIOD = 3125ns;
-    localparam realtime BS_DELAY = 150ns;   // BS follows RETIME, about 150 ns after the rising edge
+    localparam realtime BS_DELAY = 60ns;    // inside the range of BSL after the rising edge (datasheet, Conversion)
     localparam int MAX_BITS = 1 << 17;
     localparam int MAX_WORDS = 64;
     localparam int TRAILING = 16;

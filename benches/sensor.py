@@ -34,8 +34,8 @@ SEGMENT_CYCLES = 32
 MAX_STOPS = 100
 DRIVEN = {"vdd", "vddd", "vdrive", "clk_n", "rst_n"}
 
-WAVES = ["bsl", "bs", "rst", "strobe", "ph2", "v1", "v2", "vr", "nb", "c1", "e1", "c2", "replica", "dump", "charge"]
-PROBES = ["v(bsl)", "v(xdut.bs)", "v(xdut.rst)", "v(xdut.strobe)", "v(xdut.ph2)", "v(xdut.v1)", "v(xdut.v2)",
+WAVES = ["clkl", "bsl", "bs", "rst", "strobe", "ph2", "v1", "v2", "vr", "nb", "c1", "e1", "c2", "replica", "dump", "charge"]
+PROBES = ["v(clkl)", "v(bsl)", "v(xdut.bs)", "v(xdut.rst)", "v(xdut.strobe)", "v(xdut.ph2)", "v(xdut.v1)", "v(xdut.v2)",
           "v(xdut.vr)", "v(xdut.nb)", "v(xdut.xfe.c1)", "v(xdut.xfe.xcore.e1)", "v(xdut.xfe.c2)",
           "v(xdut.xfe.xcore.mid_iadc)", "v(xdut.xfe.xdac.dump)", "v(charge)"]
 CHARGE_SCALE = 1e-9          # coulombs a volt on the supply-charge integrator
@@ -183,6 +183,14 @@ def analyse(waves, point, vdd, vdd_core):
     ph2_ends = ph2_ends[(ph2_ends > counted[0]) & (ph2_ends < counted[-1])]
     gap = float(np.mean(counted[np.searchsorted(counted, ph2_ends)] - ph2_ends)) / PERIOD
 
+    # time the BSL edges against the rising edges of CLKL, as the decimator sees them
+    clock_edges = crossings(time, wave["clkl"], vdd_core / 2, rising=True)
+    outputs = np.sort(np.concatenate([crossings(time, wave["bsl"], vdd_core / 2, rising) for rising in (True, False)]))
+    outputs = outputs[(outputs > counted[0]) & (outputs < counted[-1])]
+    if len(outputs) == 0:
+        raise MeasureError("BSL never switched in the counted window")
+    bsl_delays = outputs - clock_edges[np.searchsorted(clock_edges, outputs) - 1]
+
     # state at release, in DAC steps
     step = dac_step_volts(iadc, PERIOD, point["cint1"])
     vr = value_at(time, wave["vr"], release)
@@ -198,6 +206,7 @@ def analyse(waves, point, vdd, vdd_core):
     vce = np.maximum.reduce([wave["c1"] - wave["e1"], wave["c2"], wave["replica"] - wave["nb"], wave["dump"]])
     v1 = wave["v1"][(time >= counted[0]) & (time <= counted[-1])]
     return {"delay_ns": delay * PERIOD * 1e9, "gap_ns": gap * PERIOD * 1e9,
+            "bsl_delay_min_ns": float(bsl_delays.min()) * 1e9, "bsl_delay_max_ns": float(bsl_delays.max()) * 1e9,
             "release_x1": start.x1, "release_x2": start.x2, "release_bs": start.bs,
             "mu": mu, "mu_model": mu_model, "mu_error": abs(mu - mu_model), "reading_c": temperature_c(mu),
             "idd_ua": idd * 1e6, "vce_max_v": float(vce.max()),

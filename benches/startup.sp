@@ -1,4 +1,4 @@
-* front end start-up from a supply ramp and from a held-off core
+* front end start-up from a supply ramp, from a held-off core and after a supply dip
 
 .include cells/frontend.spice
 
@@ -6,8 +6,13 @@
 * stalls the time step while the NPNs sit near zero current.
 .option maxord=1
 
-* Ramp the supply over 1 ms; op takes the dc value
-vdd vdd 0 dc {vdd} pwl(0 0 1m {vdd})
+* Ramp the supply over 1 ms; op takes the dc value. At 4 ms drop it to 1.2 V
+* for 100 us and raise it again at the datasheet's fastest rise, 2 V/ms. PG
+* sits near VSS during the dip, so a faster return lets the sources lift QA's
+* collector before the bias loop catches up.
+.param vdd_dip = 1.2
+.param vdd_rise = 2e3
+vdd vdd 0 dc {vdd} pwl(0 0 1m {vdd} 4m {vdd} 4.001m {vdd_dip} 4.101m {vdd_dip} {4.101e-3 + (vdd - vdd_dip)/vdd_rise} {vdd})
 
 * Hold BS high, and raise VG with the supply so the bench never feeds the DAC
 rbs vdd bs 10k
@@ -51,11 +56,11 @@ print pg_held
 alter @vrail[pwl] = [ 0 $pg_op 2m $pg_op 2.1m $&pg_held ]
 
 save v(xfe.xcore.e1) v(xfe.c1) v(xfe.c2) v(nb) v(xfe.xcore.mid_iadc) v(xfe.xdac.dump)
-tran 1u 4m
-echo "ramp and held-off start done"
+tran 1u 4.9m
+echo "ramp, held-off start and supply dip done"
 
 * Refuse a transient that stopped early (the missing vector voids the run)
-if vecmax(time) < 3.999m
+if vecmax(time) < 4.899m
   echo "error: the transient stopped early"
   print transient_incomplete
 end
@@ -79,13 +84,14 @@ if off_fraction > 0.01
   print core_not_held_off
 end
 
-* Find the highest VCE of QA, QB, the leakage replicas and the dumper
+* Find the highest VCE of QA, QB, the leakage replicas and the dumper, over
+* both starts and after the supply's return from the dip
 let vce_qa = v(xfe.c1) - v(xfe.xcore.e1)
 let vce_ql = v(xfe.xcore.mid_iadc) - v(nb)
-meas tran vce_a max vce_qa
-meas tran vce_b max v(xfe.c2)
-meas tran vce_l max vce_ql
-meas tran vce_d max v(xfe.xdac.dump)
+meas tran vce_a max vce_qa to=4m
+meas tran vce_b max v(xfe.c2) to=4m
+meas tran vce_l max vce_ql to=4m
+meas tran vce_d max v(xfe.xdac.dump) to=4m
 let vce_max_v = vce_a
 if vce_b > vce_max_v
   let vce_max_v = vce_b
@@ -96,9 +102,23 @@ end
 if vce_d > vce_max_v
   let vce_max_v = vce_d
 end
+meas tran return_a max vce_qa from=4.101m
+meas tran return_b max v(xfe.c2) from=4.101m
+meas tran return_l max vce_ql from=4.101m
+meas tran return_d max v(xfe.xdac.dump) from=4.101m
+let return_vce_v = return_a
+if return_b > return_vce_v
+  let return_vce_v = return_b
+end
+if return_l > return_vce_v
+  let return_vce_v = return_l
+end
+if return_d > return_vce_v
+  let return_vce_v = return_d
+end
 
 print ramp_error_pct held_error_pct off_fraction
-print iptat_error_pct vce_max_v
+print iptat_error_pct vce_max_v return_vce_v
 .endc
 
 .end

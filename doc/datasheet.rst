@@ -103,23 +103,27 @@ Operating conditions
      - Range
    * - analog supply VDD
      - 1.8 V to 2.2 V
+   * - rise of VDD, at power-up, within its range and back from a dip below 1.8 V
+     - at most 2 V/ms
    * - core supply VDDD
      - 1.08 V to 1.32 V
    * - junction temperature
      - -40 C to 125 C
    * - clock CLKL and clk
      - 320 kHz, 50 % duty
-   * - reset RSTL after the supplies are up
-     - at least 8 clock cycles, released away from a rising CLKL edge
+   * - reset RSTL after both supplies are up
+     - at least 1 ms, with CLKL running for the last 8 cycles, released away from a rising CLKL edge
    * - conversion
      - 12,800 clock cycles (40 ms), two sinc stages of 6,400
    * - DC current into TVBE
      - at most 0.1 nA while TEST is high
 
+A faster rise of VDD can take QA's collector-emitter voltage above 1.5 V. PG sits near VSS while VDD is low, so the PMOS sources lift QA's collector before the bias loop recovers.
+
 Conversion
 ----------
 
-Hold RSTL high for at least 8 clock cycles after both supplies are up, and release it away from a rising edge of CLKL. The modulator then puts one bit on BSL each cycle, about 150 ns after the rising edge of the clock. The decimator samples bs on each rising edge of clk, and its timing was closed with bs and rst_n arriving 100 ns to 1000 ns after that edge.
+Hold RSTL high for at least 1 ms after both supplies are up, with CLKL running for the last 8 cycles, and release it away from a rising edge of CLKL. The modulator then puts one bit on BSL each cycle, 58 ns to 79 ns after the rising edge of CLKL (sensor bench at its four corners, run CI). The decimator samples bs on each rising edge of clk, and its timing was closed with bs arriving 40 ns to 1000 ns after that edge and rst_n 100 ns to 1000 ns after it.
 
 The first bit that the decimator counts is the one sampled at the first rising edge after rst_n is released. The word of bits 1 to 12,800 appears after edge 12,802, with valid high for that one cycle, and a new word follows every 12,800 cycles. Each word counts the bits of its own conversion only, with the triangular weights of two equal stages, so words do not overlap. Full scale is 6400² = 40,960,000, which fits in 26 bits, and you get the bitstream average of the conversion as
 
@@ -356,6 +360,12 @@ The project adds rows of its own in the sign-off configuration, all met in run C
      - 0.490
      - 0.499
      - extracted core, int2 bench
+   * - supply_return_vce, VDD down to 1.2 V for 100 µs and back at 2 V/ms, at ss, wcs, -40 C and 2.2 V
+     - ≤ 1.5 V
+     - 
+     - 1.36 V (QB, with QA at 1.33 V)
+     - 
+     - extracted core, startup bench
    * - sensor_agreement_fast_low_supply, ff at 1.8 V and 125 C
      - ≤ 0.02
      - 
@@ -434,6 +444,7 @@ Limitations
 - The model bench's DC sweeps start from a point solved from scratch, which in a few samples of a hundred finds no solution or the zero-current state. A sweep that fails from 125 C down runs again from -40 C up, and both must pass the bench's checks. In run M one sweep of 246 needed that (slow sample 12 at 1.8 V).
 - Resolution is an estimate from .noise, because ngspice has no periodic noise analysis. It holds BS at one level in each .noise run and leaves out the noise of int2, the comparator and the clocks. The row is not met.
 - The trim's error sources outside the model (current into TVBE, a ground offset at the meter, the probe's settling and a trim temperature off 27 C) are not in the model, and the trim procedure bounds them. The VBE shift of each pairing comes from a unit device at nominal size.
+- A return of VDD from a dip is checked in one case, from 1.2 V to 2.2 V at 2 V/ms at ss with wcs passives and -40 C, on the front end without int1, int2 and vbe_tap (startup bench).
 - Of the analog cells only the core is drawn. vbe_tap and every other analog cell are schematics with estimated wire loads, and the sensor's top level has no layout.
 - The decimator was simulated on bitstreams from the modulator model, not on the whole circuit's BSL. The whole-circuit bench loads BSL with one kit inverter.
 - At ff with wcs passives, -40 C and 1.8 V, a crossing that no locked corner reaches, the core's cascodes keep 43.6 mV over VDSsat against 50 mV (make crossed, extracted core, outside CI). The best of three PC diode sizes tried gave 47.4 mV there.

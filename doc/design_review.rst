@@ -192,3 +192,8 @@ The plan was reviewed before any circuit was drawn, by hand calculation on the k
      - low
      - The figures in the schematic and the documents are corrected. The stability bench runs on the netlist itself, so its margins stand.
      - stability bench (follower_on, bias_loop_on)
+   * - U1
+     - No limit on VDD's rise, whose fast return lifts QA over 1.5 V. Reset after 8 cycles. BSL at 150 ns.
+     - medium
+     - VDD at most 2 V/ms, reset after 1 ms, BSL 58 to 79 ns.
+     - supply_return_vce, sensor bench

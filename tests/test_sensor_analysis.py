@@ -15,11 +15,13 @@ STEP = dac_step_volts(POINT["iadc"], PERIOD, POINT["cint1"])
 
 
 def write_waves(path, bits=BITS, release=True, release_bs=0, delay=150e-9, gap=20e-9, v1=0.95, v2=0.90, vr=0.90,
-                peaks=(), v1_dip=None):
+                peaks=(), v1_dip=None, bsl_late=0.0):
     """Clock, reset and bitstream with known timing, in the bench's wrdata layout.
 
-    peaks holds (signal, volts, time) for short collector peaks, and v1_dip
-    (volts, start, stop) a stretch of V1 at another level.
+    CLKL rises 20 ns before each strobe, and BSL follows BS at once except in
+    the second half of the bits, where it lags by bsl_late. peaks holds
+    (signal, volts, time) for short collector peaks, and v1_dip (volts, start,
+    stop) a stretch of V1 at another level.
     """
     cycles = 8 + len(bits) + 2
     time = np.arange(0, FIRST + cycles * PERIOD, 5e-9)
@@ -35,8 +37,12 @@ def write_waves(path, bits=BITS, release=True, release_bs=0, delay=150e-9, gap=2
     decisions[8:8 + len(bits)] = bits
     current = np.floor((time - FIRST - delay) / PERIOD).astype(int)
     bs = 1.8 * decisions[np.clip(current, 0, cycles)] * (time >= FIRST + delay)
+    lag = np.where(time > FIRST + (8 + len(bits) // 2) * PERIOD, bsl_late, 0.0)
+    lagging = np.floor((time - FIRST - delay - lag) / PERIOD).astype(int)
+    bsl = 1.2 * decisions[np.clip(lagging, 0, cycles)] * (time >= FIRST + delay)
+    clkl = np.roll(strobe, -4) / 1.8 * 1.2
 
-    columns = {"bsl": bs / 1.8 * 1.2, "bs": bs, "rst": rst, "strobe": strobe, "ph2": ph2,
+    columns = {"clkl": clkl, "bsl": bsl, "bs": bs, "rst": rst, "strobe": strobe, "ph2": ph2,
                "v1": np.full_like(time, v1), "v2": np.full_like(time, v2), "vr": np.full_like(time, vr),
                "nb": np.full_like(time, 0.63), "c1": np.full_like(time, 1.10), "e1": np.full_like(time, 0.05),
                "c2": np.where(np.abs(time - 5e-6) < 10e-9, 1.30, 1.12), "replica": np.full_like(time, 1.45),
@@ -65,12 +71,23 @@ def test_known_bitstream_and_timing(tmp_path, sixteen):
     assert figures["mu"] == pytest.approx(5 / 16)
     assert figures["delay_ns"] == pytest.approx(150, abs=1)
     assert figures["gap_ns"] == pytest.approx(20, abs=1)
+    assert figures["bsl_delay_min_ns"] == pytest.approx(170, abs=6)
+    assert figures["bsl_delay_max_ns"] == pytest.approx(170, abs=6)
     assert figures["idd_ua"] == pytest.approx(6.0)
     assert figures["vce_max_v"] == pytest.approx(1.30)
     assert figures["release_x1"] == pytest.approx(0.05 / STEP)
     assert figures["release_x2"] == pytest.approx(0.0)
     assert figures["release_bs"] == 0
     assert figures["mu_error"] == pytest.approx(abs(figures["mu"] - figures["mu_model"]))
+
+
+def test_bsl_delay_range(tmp_path, sixteen):
+    # edges fall on a 5 ns grid, so each delay reads within one sample
+    write_waves(tmp_path / "waves.txt", bsl_late=40e-9)
+    figures = analyse(tmp_path / "waves.txt")
+    assert figures["bsl_delay_min_ns"] == pytest.approx(170, abs=6)
+    assert figures["bsl_delay_max_ns"] == pytest.approx(210, abs=6)
+    assert figures["mu"] == pytest.approx(5 / 16)
 
 
 def test_release_state_from_the_model(tmp_path, monkeypatch):

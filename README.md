@@ -39,6 +39,7 @@ Every figure below comes from the CI run of `.ci/run` on a clean clone of this l
 | second_integrator_paths | ≥ 0 | 0.501 | 0.490 | 0.499 | extracted core, int2 bench |
 | startup, worst IPTAT error after a 1 ms ramp and a held-off core | ≤ 1 % | 2e-14 % | 1.0e-4 % | 1.4e-5 % | extracted core, startup bench |
 | startup_vce | ≤ 1.5 V | 1.11 V | 1.36 V | 0.91 V | extracted core, startup bench |
+| supply_return_vce, VDD down to 1.2 V for 100 µs and back at 2 V/ms (ss, wcs, -40 C, 2.2 V) | ≤ 1.5 V | | 1.36 V (QB, with QA at 1.33 V) | | extracted core, startup bench |
 | comparator_decisions over 300 cycles | 0 | 0 | 0 | 0 | schematic, clocking bench |
 | phase_nonoverlap | ≥ 1 ns | 2.33 ns | 2.45 ns | 1.76 ns | schematic, clocking bench |
 | clock_rail_excursion | ≤ 300 mV | 157 mV | 141 mV | 197 mV | schematic, clocking bench |
@@ -47,6 +48,7 @@ Every figure below comes from the CI run of `.ci/run` on a clean clone of this l
 | sensor_agreement_fast_low_supply (ff, 1.8 V, 125 C) | ≤ 0.02 | | | μ = 0.27734, model 0.27734 | extracted core, sensor bench |
 | supply_current at 1.8 V | ≤ 10 µA | 7.03 µA | | | extracted core, sensor bench |
 | npn_vce while converting | ≤ 1.5 V | 1.21 V | 1.37 V | 1.27 V (1.11 V at 1.8 V) | extracted core, sensor bench |
+| BSL after the rising CLKL edge (printed, not a row) | | 63 to 65 ns | 64 to 79 ns | 58 to 60 ns (73 to 75 ns at 1.8 V) | extracted core, sensor bench |
 | V1 over the counted window (least, greatest) | | 0.54, 1.13 V | 0.68, 1.00 V | 0.23, 1.43 V (0.22, 1.42 V at 1.8 V) | extracted core, sensor bench |
 | temperature_error, worst from -40 to 125 C after the trim at 27 C (μ and VBE read at TVBE), over every pairing of rhigh and HBT corners, both supplies and 40 samples | ≤ 2.0 C | 0.067 C (samples 0.548 C) | 0.065 C (samples 0.574 C) | 0.072 C (samples 0.510 C) | model on the extracted core, model bench |
 | temperature_error_stretch (stretch row, gates nothing) | ≤ 0.5 C | missed by sample 35 | missed by sample 35 | missed by sample 35 | model on the extracted core, model bench; the mirrors' mismatch drifts with temperature |
@@ -96,7 +98,7 @@ make datasheet     # the model bench with 40 samples at every corner, then the d
 
 | port | direction | level | function |
 |---|---|---|---|
-| VDD | supply | 1.8 V to 2.2 V | analog supply |
+| VDD | supply | 1.8 V to 2.2 V, rising at most 2 V/ms | analog supply |
 | VDDD | supply | 1.08 V to 1.32 V | core supply of the level shifters |
 | VSS | supply | 0 V | ground |
 | CLKL | input | VDDD | 320 kHz conversion clock, 50 % duty |
@@ -119,7 +121,7 @@ The first bit counted is the one sampled at the first rising edge after the rele
 
 The core cell has two ports besides those the front end uses: FG, the follower's gate, and R1N, the low end of R1. cells/frontend.spice joins FG to C2 and R1N to VSS; the benches use them to open the follower loop and to read R1's own current. Neither is a port of the IP.
 
-Hold RSTL high for at least 8 clock cycles after the supplies are up. Release it away from a rising CLKL edge.
+Hold RSTL high for at least 1 ms after both supplies are up, with CLKL running for the last 8 cycles. Release it away from a rising CLKL edge.
 
 ## Files
 
