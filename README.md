@@ -66,14 +66,14 @@ The drawn core (`signoff run signoff/core.toml`, same CI run): DRC with the kit'
 
 At typical the bench measured ICTAT/IADC = 0.4884 from the front end's operating point and a release state of x1 = -1.85 DAC steps with BS = 1. The model, started from that state with the measured DAC delay (55 ns) and PH2-to-strobe gap (2.6 ns), predicts the same 123 ones in 256 cycles as the transistors. The untrimmed reading of that window, with the fixed linearisation alone, is 29.9 C at 27 C. The one-point trim of the error model (doc/model.rst) takes such offsets out, and the model bench gives the temperature rows after it.
 
-Run time, from the same CI run on a machine with eight cores: `make test` took 2241 s (37.4 minutes) of wall time, against 30 minutes planned (2427 s in an earlier CI run of this landing; 1804 s before the model bench, the decimator and its flow). The model bench's 126 runs (3 nominal, 120 samples, 3 for the planted fault) take about 25 minutes of CPU, and the flow about 10 minutes of wall time on two threads. The whole-circuit transient (a 1000 us power-up, 8 reset and 256 counted cycles, run as restartable stretches) took this much CPU on one thread at each corner, with the number of stretches that ngspice gave up and that were rerun with first-order Gear:
+Run time, from the same CI run on a machine with eight cores: `make test` took 3082 s (51.4 minutes) of wall time, against 30 minutes planned (2241 s in the CI run before the supply-dip case and the BSL timing, whose sensor transients took 1517 s to 1807 s of CPU against 2072 s to 2374 s in this run). The model bench's 126 runs (3 nominal, 120 samples, 3 for the planted fault) took 31 minutes of CPU, and the flow 15 minutes of wall time on two threads. The whole-circuit transient (a 1000 us power-up, 8 reset and 256 counted cycles, run as restartable stretches) took this much CPU on one thread at each corner, with the number of stretches that ngspice gave up and that were rerun with first-order Gear:
 
 | corner | CPU time | reruns |
 |---|---|---|
-| typical | 1517 s (25.3 min) | 0 |
-| slow | 1622 s (27.0 min) | 0 |
-| fast | 1807 s (30.1 min) | 8 |
-| ff, 1.8 V, 125 C | 1664 s (27.7 min) | 7 |
+| typical | 2072 s (34.5 min) | 0 |
+| slow | 2203 s (36.7 min) | 0 |
+| fast | 2374 s (39.6 min) | 8 |
+| ff, 1.8 V, 125 C | 2245 s (37.4 min) | 7 |
 
 These miss the target of 10 minutes a corner. Sign-off ran the four corners at once beside the other benches, which inflates CPU time: with one other run beside it, the same transient took 1144 s at typical and 1346 s at ff, 1.8 V (runs of `signoff sim signoff/apptj.toml sensor` on the extracted core, before the start-up fix, which changes only the power-up).
 
