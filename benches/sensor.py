@@ -153,6 +153,15 @@ def transient(folder, header, netlist, solver):
     return cpu, stops
 
 
+def edges_inside(time, signal, level, window, name):
+    """Rising and falling crossings of the level between the window's ends, in order."""
+    edges = np.sort(np.concatenate([crossings(time, signal, level, rising) for rising in (True, False)]))
+    edges = edges[(edges > window[0]) & (edges < window[1])]
+    if len(edges) == 0:
+        raise MeasureError(f"{name} never switched in the counted window")
+    return edges
+
+
 def analyse(waves, point, vdd, vdd_core):
     """Figures of the whole-circuit run, with the model's prediction from the release state."""
     iadc, ictat = point["iadc"], point["v(nb)"] / point["r2"]
@@ -174,10 +183,7 @@ def analyse(waves, point, vdd, vdd_core):
     mu = float(bits.mean())
 
     # time the DAC edges and the end of PH2 against the strobes
-    edges = np.sort(np.concatenate([crossings(time, wave["bs"], vdd / 2, rising) for rising in (True, False)]))
-    edges = edges[(edges > counted[0]) & (edges < counted[-1])]
-    if len(edges) == 0:
-        raise MeasureError("BS never switched in the counted window")
+    edges = edges_inside(time, wave["bs"], vdd / 2, (counted[0], counted[-1]), "BS")
     delay = float(np.mean(edges - counted[np.searchsorted(counted, edges) - 1])) / PERIOD
     ph2_ends = crossings(time, wave["ph2"], vdd / 2, rising=False)
     ph2_ends = ph2_ends[(ph2_ends > counted[0]) & (ph2_ends < counted[-1])]
@@ -185,10 +191,7 @@ def analyse(waves, point, vdd, vdd_core):
 
     # time the BSL edges against the rising edges of CLKL, as the decimator sees them
     clock_edges = crossings(time, wave["clkl"], vdd_core / 2, rising=True)
-    outputs = np.sort(np.concatenate([crossings(time, wave["bsl"], vdd_core / 2, rising) for rising in (True, False)]))
-    outputs = outputs[(outputs > counted[0]) & (outputs < counted[-1])]
-    if len(outputs) == 0:
-        raise MeasureError("BSL never switched in the counted window")
+    outputs = edges_inside(time, wave["bsl"], vdd_core / 2, (counted[0], counted[-1]), "BSL")
     bsl_delays = outputs - clock_edges[np.searchsorted(clock_edges, outputs) - 1]
 
     # state at release, in DAC steps

@@ -88,37 +88,16 @@ end
 * both starts and after the supply's return from the dip
 let vce_qa = v(xfe.c1) - v(xfe.xcore.e1)
 let vce_ql = v(xfe.xcore.mid_iadc) - v(nb)
-meas tran vce_a max vce_qa to=4m
-meas tran vce_b max v(xfe.c2) to=4m
-meas tran vce_l max vce_ql to=4m
-meas tran vce_d max v(xfe.xdac.dump) to=4m
-let vce_max_v = vce_a
-if vce_b > vce_max_v
-  let vce_max_v = vce_b
-end
-if vce_l > vce_max_v
-  let vce_max_v = vce_l
-end
-if vce_d > vce_max_v
-  let vce_max_v = vce_d
-end
-meas tran return_a max vce_qa from=4.101m
-meas tran return_b max v(xfe.c2) from=4.101m
-meas tran return_l max vce_ql from=4.101m
-meas tran return_d max v(xfe.xdac.dump) from=4.101m
-let return_vce_v = return_a
-if return_b > return_vce_v
-  let return_vce_v = return_b
-end
-if return_l > return_vce_v
-  let return_vce_v = return_l
-end
-if return_d > return_vce_v
-  let return_vce_v = return_d
-end
+let vce_npn = vce_qa
+let vce_npn = vce_npn + (v(xfe.c2) - vce_npn)*(v(xfe.c2) gt vce_npn)
+let vce_npn = vce_npn + (vce_ql - vce_npn)*(vce_ql gt vce_npn)
+let vce_npn = vce_npn + (v(xfe.xdac.dump) - vce_npn)*(v(xfe.xdac.dump) gt vce_npn)
+meas tran vce_max_v max vce_npn to=4m
+meas tran return_vce_v max vce_npn from=4.101m
+meas tran return_qa_v max vce_qa from=4.101m
 
 print ramp_error_pct held_error_pct off_fraction
-print iptat_error_pct vce_max_v return_vce_v
+print iptat_error_pct
 .endc
 
 .end
